@@ -71,11 +71,13 @@ xmoutua IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd
 xmoutub IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 
 * ISOLATED WELLS
-* each upper device sits in its own p-well over a deep n-well tied to VDD, device area plus 1.5 um all round
-xdwm2 left VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=473 perim=108
-xdwm3 right VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=473 perim=108
-xdwmc mid VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=86
-xdwma sq VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=86
+* Each upper device sits in its own p-well over a deep n-well tied to VDD. The kit's pw2dn diode is
+* not placed, because its series resistance scales to picohms and stalls ngspice's operating point.
+* Each well gets the capacitance of that diode at 2 V reverse bias (0.231 fF/um^2, 0.260 fF/um) instead.
+cwm2 left VDD 137f
+cwm3 right VDD 137f
+cwmc mid VDD 120f
+cwma sq VDD 120f
 
 * WIRE ESTIMATES
 cw1 IX VSS 30f

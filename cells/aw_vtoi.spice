@@ -16,7 +16,8 @@ xcc out VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * FOLLOWER AND RC
 * isolated p-well with the body at the source, so that the gate stays within the pair's output range
 xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
-xdwf src VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=161 perim=60
+* well junction as its capacitance at 2 V reverse, since the kit's pw2dn diode stalls the operating point
+cwf src VDD 53f
 xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=170
 
 * MIRROR INPUT

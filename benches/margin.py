@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 3
+
+
+class MarginError(Exception):
+    pass
+
+
+# INPUT
+
+def locate(name, environment):
+    path = Path(name)
+    if path.is_absolute():
+        return path
+    if not environment.get("SIGNOFF_DIR"):
+        raise MarginError("SIGNOFF_DIR is not set")
+    return Path(environment["SIGNOFF_DIR"]) / path
+
+
+def read_loop(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MarginError(f"cannot read {path}: {error.strerror}") from None
+
+    # wrdata writes one complex vector as frequency, real and imaginary part
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MarginError(f"{path.name} line {number}: {len(fields)} columns instead of 3")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise MarginError(f"{path.name} line {number}: not a number") from None
+
+    if len(rows) < MIN_POINTS:
+        raise MarginError(f"{path.name} holds {len(rows)} points, fewer than {MIN_POINTS}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MarginError(f"{path.name} holds a value that is not finite")
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MarginError(f"{path.name}: frequency is not positive and increasing")
+    gain = data[:, 1] + 1j * data[:, 2]
+    if np.any(gain == 0):
+        raise MarginError(f"{path.name}: the loop gain is zero at some frequency")
+    return frequency, gain
+
+
+def parse_argument(argument):
+    name, separator, file_name = argument.partition("=")
+    if not separator:
+        file_name = argument
+        name = Path(argument).stem
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise MarginError(f"{name!r} is not a usable name, give NAME=FILE")
+    return name, file_name
+
+
+# MARGIN
+
+def phase_margin(frequency, gain):
+    # A deck with the wrong sign shows the loop gain's phase turned by 180
+    # degrees at the lowest frequency. Between -135 and +45 degrees it can
+    # still sit beyond a dominant pole that lies below the sweep.
+    start = np.degrees(np.angle(gain[0]))
+    if not -135 < start <= 45:
+        raise MarginError(f"the loop gain starts at {start:.0f} degrees, not near 0")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    level = np.log(np.abs(gain))
+    position = np.log(frequency)
+
+    crossings = []
+    for i in range(len(level) - 1):
+        if level[i] == 0:
+            crossings.append((position[i], phase[i]))
+        elif level[i] * level[i + 1] < 0:
+            share = level[i] / (level[i] - level[i + 1])
+            crossings.append((position[i] + share * (position[i + 1] - position[i]),
+                              phase[i] + share * (phase[i + 1] - phase[i])))
+    if level[-1] == 0:
+        crossings.append((position[-1], phase[-1]))
+    if not crossings:
+        raise MarginError("the loop gain does not cross unity")
+
+    # worst crossing gives both figures
+    worst_position, worst_phase = min(crossings, key=lambda crossing: crossing[1])
+    return float(np.exp(worst_position)), float(180.0 + worst_phase)
+
+
+# COMMAND
+
+def main(arguments, environment):
+    if not arguments:
+        print("usage: margin.py [NAME=]FILE ...", file=sys.stderr)
+        return 2
+
+    results = {}
+    try:
+        for argument in arguments:
+            name, file_name = parse_argument(argument)
+            if name in results:
+                raise MarginError(f"name {name} is given twice")
+            path = locate(file_name, environment)
+            frequency, gain = read_loop(path)
+            try:
+                results[name] = phase_margin(frequency, gain)
+            except MarginError as error:
+                raise MarginError(f"{path.name}: {error}") from None
+    except MarginError as error:
+        print(f"margin.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, (unity, margin) in results.items():
+        print(f"ugf_{name}_mhz = {unity / 1e6:.6g}")
+        print(f"pm_{name}_deg = {margin:.6g}")
+    worst = min(margin for unity, margin in results.values())
+    print(f"pm_min_deg = {worst:.6g}")
+    if len(results) == 1:
+        print(f"pm_deg = {worst:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:], os.environ))

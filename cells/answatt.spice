@@ -1,0 +1,22 @@
+* Answatt constant-power heater driver
+
+.subckt answatt VDD VSS HTR VCTRL T0 T1 T2 T3 T4 T5
+
+* BIAS AND SETPOINT
+xbias VDD VSS PB NB PC NC aw_bias
+xvtoi VDD VSS VCTRL PB NB PC SUM IU aw_vtoi
+
+* HEATER DRIVE
+xea VDD VSS SUM HTR GATE PB NB aw_ea
+xdriver VDD GATE HTR SNS aw_driver
+
+* CURRENT SENSE
+xsense VDD VSS HTR SNS IX PB NB PC NC aw_sense
+
+* VOLTAGE SENSE
+xccii VDD VSS HTR RREF IY PB NB PC NC aw_ccii
+xrref RREF VSS VDD T0 T1 T2 T3 T4 T5 aw_rref
+
+* MULTIPLIER AND DIVIDER
+xcore VDD VSS IX IY IU SUM PB NB aw_tlcore
+.ends answatt
