@@ -1,0 +1,48 @@
+Answatt power loop broken at GATE
+.include cells/answatt.spice
+
+* SUPPLY AND CONTROL
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+vcontrol control 0 0.600
+rcontrol control vctrl 10k
+
+* TRIM PINS AT CODE 32
+rt0 t0 0 10k
+rt1 t1 0 10k
+rt2 t2 0 10k
+rt3 t3 0 10k
+rt4 t4 0 10k
+rt5 t5 supply 10k
+
+* BLOCKS WITH THE LOOP BROKEN AT GATE
+* the blocks are wired as in answatt, except that the amplifier's output reaches the driver through
+* 1 H, which closes the loop for the operating point and opens it for the AC injection
+xbias vdd 0 pb nb pc nc aw_bias
+xvtoi vdd 0 vctrl pb nb pc sum iu aw_vtoi
+xea vdd 0 sum htr amp pb nb aw_ea
+lbreak amp gate 1
+cinject inject gate 1
+vinject inject 0 dc 0 ac 1
+xdriver vdd gate htr sns aw_driver
+xsense vdd 0 htr sns ix pb nb pc nc aw_sense
+xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
+xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
+xcore vdd 0 ix iy iu sum pb nb aw_tlcore
+
+* HEATER
+rheater htr hsense {rheater}
+vsense hsense 0 0
+cheater htr 0 10p
+
+.control
+set num_threads=1
+op
+let p_op_mw = v(htr) * i(vsense) * 1e3
+let iq_op_ua = (-i(vsupply) - i(vsense)) * 1e6
+print p_op_mw iq_op_ua
+ac dec 40 1k 100meg
+let loop_gain = -v(amp) / v(gate)
+wrdata loop_gain.txt loop_gain
+.endc
+.end
