@@ -4,20 +4,21 @@
 
 * OP-AMP
 * PMOS pair in its own n-well, since VCTRL goes down to 0.3 V
-xmt tail PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xm1 diode VCTRL tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2
-xm2 out src tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xmt tail PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* the pair's Vsg minus the follower's Vgs is all the drain headroom of xm2, so the pair runs at W/L 2 and the follower wide
+xm1 diode VCTRL tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xm2 out src tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 * long loads for gain
-xm3 diode diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xm4 out diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xm3 diode diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xm4 out diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 * dominant pole
-xcc out VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc out VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * FOLLOWER AND RC
 * isolated p-well with the body at the source, so that the gate stays within the pair's output range
-xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
+xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 * well junction as its capacitance at 2 V reverse, since the kit's pw2dn diode stalls the operating point
-cwf src VDD 53f
+cwf src VDD 85f
 xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=170
 
 * MIRROR INPUT
@@ -46,10 +47,18 @@ xmc nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=
 xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * SOFT START
-* the shunt takes the control unit's current while soft is low and is cut off once soft reaches VDD
-xmss VSS soft nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmsc soft PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xcss soft VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* While the supply rises, xch feeds its slew current into the diode xmh, and the shunt xms, forty times
+* its size, pulls nc down and cuts off the control cascode. Once the supply is flat, xmd discharges hold
+* and the shunt current decays with a time constant of n Ut Ch / I(xmd), about 1.7 us.
+* The hold lasts only while the supply rises faster than about 0.07 V/us.
+xmh hold hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xms nc hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xch VDD hold sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* sink of 38 nA, taken from PB since small PMOS devices there spread less over the corners than NB
+xmr1 ref PB refm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
+xmr2 refm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
+xmrd ref ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmd hold ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * WIRE ESTIMATES
 cw1 tail VSS 10f
@@ -59,8 +68,10 @@ cw4 src VSS 10f
 cw5 drain VSS 20f
 cw6 ni VSS 10f
 cw7 nu VSS 10f
-cw8 nc VSS 5f
-cw9 soft VSS 5f
+cw8 nc VSS 10f
+cw9 hold VSS 10f
 cw10 ICTRL VSS 20f
 cw11 IUNIT VSS 20f
+cw12 ref VSS 5f
+cw13 refm VSS 5f
 .ends aw_vtoi
