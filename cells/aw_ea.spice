@@ -6,7 +6,6 @@
 * vb sits one input Vgs above a diode, which holds SUM near 0.9 V
 xmbp vb PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmbc vb vb level level sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xdbc level VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=56
 xmbd level level VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=10.8 as=10.8 pd=37.2 ps=37.2
 
 * INPUT STAGE
@@ -16,7 +15,6 @@ xrsinkgate NB sinkgate VSS sky130_fd_pr__res_high_po w=1 l=120
 xcsinkgate sinkgate VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmsink SUM sinkgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
 xmin first vb SUM SUM sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xdin SUM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=56
 xmload upper mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=60 as=60 pd=201.2 ps=201.2
 xmloadc first cascode upper VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
@@ -25,7 +23,6 @@ xmloadc first cascode upper VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=1
 * sinks and loads are large because their mismatch appears at SUM as a current offset
 xmrsink replica NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
 xmrin mirror vb replica replica sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-xdrin replica VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=56
 xmrload rupper mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=60 as=60 pd=201.2 ps=201.2
 xmrloadc mirror cascode rupper VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
@@ -41,25 +38,31 @@ xmosink1 GATE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=1
 xmosink2 GATE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * COMPENSATION
-* the series resistor moves the zero into the left half plane
-xrz first zero VSS sky130_fd_pr__res_high_po w=1 l=60
-xcc zero GATE sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* 5 pF puts the power loop's crossover near 0.8 MHz, below the core's poles, and 10 kOhm adds a zero near 3 MHz
+xrz first zero VSS sky130_fd_pr__res_high_po w=1 l=30
+xcc zero GATE sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * CLAMP
-* a quarter driver unit into 146 kOhm holds a shorted heater near 2.2 mA
+* a quarter driver unit into 146 kOhm holds a shorted heater at 2.1 to 2.7 mA
 * the threshold is a Vgs over a poly resistor, because the bias units vary 2.7:1 over the corners
 xmrep limit GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
 xrlimit limit VSS VSS sky130_fd_pr__res_high_po w=1 l=450
 xmpull first limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
-* a matched copy draws the same leakage from the mirror side, and a 0.3 uA limiter keeps it from cancelling a real trip
+* a matched copy draws the same leakage from the mirror side, and a limiter of about 0.3 uA keeps it from cancelling a real trip
 xmcancel capped limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
 xmcap mirror NB capped VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * GUARD
 * sense falls once HTR is within one PMOS threshold of VDD, and the trip device then drives the clamp
-xmgsense sense HTR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+xmgsense sense HTR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xmgref sense NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmgtrip limit sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ISOLATED WELLS
+* each well is its junction capacitance at 2 V reverse (120 um^2, 56 um), since the kit's pw2dn diode stalls ngspice
+cwell1 level VDD 42f
+cwell2 SUM VDD 42f
+cwell3 replica VDD 42f
 
 * WIRE ESTIMATES
 cw1 SUM VSS 20f

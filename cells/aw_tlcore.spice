@@ -65,10 +65,16 @@ xminjectb sq gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd
 * IOUT sinks 2 I1 - IG - 2 IB = IG^2 / (8 IB) = IG^2 / (4 IU)
 xmouta IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutb IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmoutga IOUT gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutgb IOUT gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutga IOUT gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutgb IOUT gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmoutua IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmoutub IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+
+* DELAY MATCH
+* IOUT is the difference of 2 I1 and IG, which triples any phase gap between them, so the IG copy
+* gets a 7 MHz RC on its gates to match the pole that the 2 I1 path meets at sq
+xrgmd gm gmd VSS sky130_fd_pr__res_high_po w=1 l=150
+xcgmd VDD gmd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ISOLATED WELLS
 * Each upper device sits in its own p-well over a deep n-well tied to VDD. The kit's pw2dn diode is
@@ -94,4 +100,5 @@ cw11 gm VSS 25f
 cw12 mid VSS 10f
 cw13 ref VSS 10f
 cw14 sq VSS 20f
+cw15 gmd VSS 10f
 .ends aw_tlcore
