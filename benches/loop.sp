@@ -15,15 +15,15 @@ rt3 t3 0 10k
 rt4 t4 0 10k
 rt5 t5 supply 10k
 
-* BLOCKS WITH THE LOOP BROKEN AT GATE
-* the blocks are wired as in answatt, except that the amplifier's output reaches the driver through
-* 1 H, which closes the loop for the operating point and opens it for the AC injection
+* BLOCKS WITH AN INJECTION POINT AT GATE
+* The blocks are wired as in answatt, with a series voltage source and a shunt current source between
+* the amplifier's output and the driver's gate. The loop stays closed for the operating point, and the
+* two injections give the loop gain without the loading error of a single one.
 xbias vdd 0 pb nb pc nc aw_bias
 xvtoi vdd 0 vctrl pb nb pc sum iu aw_vtoi
 xea vdd 0 sum htr amp pb nb aw_ea
-lbreak amp gate 1
-cinject inject gate 1
-vinject inject 0 dc 0 ac 1
+vinject amp gate dc 0 ac 1
+iinject 0 gate dc 0 ac 0
 xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
@@ -37,12 +37,21 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
+* the operating point comes from a 60 us power-up transient, as the circuit starts itself
+optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * i(vsense) * 1e3
 let iq_op_ua = (-i(vsupply) - i(vsense)) * 1e6
 print p_op_mw iq_op_ua
 ac dec 40 1k 100meg
-let loop_gain = -v(amp) / v(gate)
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 40 1k 100meg
+
+* COMBINED RETURN RATIO
+let voltage_ratio = -ac1.v(amp) / ac1.v(gate)
+let current_ratio = -ac2.i(vinject) / (ac2.i(vinject) + 1)
+let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 wrdata loop_gain.txt loop_gain
 .endc
 .end

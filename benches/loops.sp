@@ -15,41 +15,53 @@ rt3 t3 0 10k
 rt4 t4 0 10k
 rt5 t5 supply 10k
 
-* BLOCKS WITH GATE HELD FOR AC
-* The power loop is closed through 1 H for the operating point, and GATE is held by 1 F for AC.
-* Each inner loop is a unity-gain follower, so its loop gain is H / (1 - H) from its follower gain H.
+* BLOCKS
 xbias vdd 0 pb nb pc nc aw_bias
 xvtoi vdd 0 vctrl pb nb pc sum iu aw_vtoi
-xea vdd 0 sum htr amp pb nb aw_ea
-lbreak amp gate 1
-chold gate 0 1
+xea vdd 0 sum htr gate pb nb aw_ea
 xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb nb aw_tlcore
-
-* HEATER WITH RIPPLE IN SERIES
-rheater htr hsense 1k
-vripple hsense 0 dc 0 ac 1
+rheater htr 0 1k
 cheater htr 0 10p
+
+* REPLICA CONVEYORS
+* A second driver on the same GATE feeds a second heater with ripple in series, and a second pair of
+* conveyors follows it into core-like input diodes. The power loop does not see this ripple, so each
+* conveyor's follower gain H gives its own loop gain as H / (1 - H). The sweep starts at 100 kHz, because
+* below that the pairs' common-mode error, not the loop, sets H - 1.
+xdriver2 vdd gate htr2 sns2 aw_driver
+rheater2 htr2 ripple 1k
+vripple ripple 0 dc 0 ac 1
+cheater2 htr2 0 10p
+xsense2 vdd 0 htr2 sns2 ix2 pb nb pc nc aw_sense
+xccii2 vdd 0 htr2 rref2 iy2 pb nb pc nc aw_ccii
+xrref2 rref2 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
+xdx1 ix2 ix2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xdx2 ix2 ix2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xdy1 iy2 iy2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xdy2 iy2 iy2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 
 .control
 set num_threads=1
+* the operating point comes from a 60 us power-up transient, as the circuit starts itself
+optran 0 0 0 20n 60u 10u
 op
-let p_op_mw = v(htr) * i(vripple) * 1e3
-let iq_op_ua = (-i(vsupply) - i(vripple)) * 1e6
-print p_op_mw iq_op_ua
-ac dec 40 1k 1g
-let sense_follow = v(sns) / v(htr)
-let ccii_follow = v(rref) / v(htr)
+let p_op_mw = v(htr) * v(htr) / 1k * 1e3
+let p2_op_mw = v(htr2) * i(vripple) * 1e3
+print p_op_mw p2_op_mw
+ac dec 40 100k 1g
+let sense_follow = v(sns2) / v(htr2)
+let ccii_follow = v(rref2) / v(htr2)
 let sense_gain = sense_follow / (1 - sense_follow)
 let ccii_gain = ccii_follow / (1 - ccii_follow)
 wrdata loop_sense.txt sense_gain
 wrdata loop_ccii.txt ccii_gain
 alter vripple ac = 0
 alter vcontrol ac = 1
-ac dec 40 1k 1g
+ac dec 40 100k 1g
 let vtoi_follow = v(xvtoi.src) / v(vctrl)
 let vtoi_gain = vtoi_follow / (1 - vtoi_follow)
 wrdata loop_vtoi.txt vtoi_gain

@@ -23,16 +23,18 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
+* the operating point comes from a 60 us power-up transient, as the circuit starts itself
+optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * v(htr) / 1k * 1e3
 let iq_op_ua = (-i(vsupply) - v(htr) / 1k) * 1e6
 print p_op_mw iq_op_ua
 ac dec 10 10k 1meg
-meas ac htr_db find vdb(htr) at=100k
-meas ac gate_ratio find mag(v(xdut.gate)) at=100k
-meas ac vdd_ratio find mag(v(vdd)) at=100k
-let psrr_db = -htr_db
-let gate_track = gate_ratio / vdd_ratio
+let htr_gain = mag(v(htr))
+let gate_gain = mag(v(xdut.gate)) / mag(v(vdd))
+meas ac htr_ratio find htr_gain at=100k
+meas ac gate_track find gate_gain at=100k
+let psrr_db = -20 * log10(htr_ratio)
 print psrr_db gate_track
 .endc
 .end

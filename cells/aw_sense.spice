@@ -9,7 +9,8 @@ xmtp2 tp PB tpm VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps
 xmp1 fb1 X tp tp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xmp2 fb2 Y tp tp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 * NMOS pair in an isolated p-well with the body at the tail
-xmtn tn NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmtn1 tnm NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmtn2 tn NB tnm VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmn1 ft1 X tn tn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmn2 ft2 Y tn tn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 * the pair's well as the kit's pw2dn capacitance at 2 V reverse, since that diode stalls the operating point
@@ -46,6 +47,7 @@ xmmc2 Z PC pm2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=
 cw1 tpm VSS 5f
 cw2 tp VSS 10f
 cw3 tn VSS 10f
+cw16 tnm VSS 5f
 cw4 fb1 VSS 10f
 cw5 fb2 VSS 10f
 cw6 ft1 VSS 10f
