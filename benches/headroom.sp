@@ -25,9 +25,9 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
-save htr vdd vsense#branch
+save htr supply vsense#branch
 tran 20n 250u
 let p_heater = v(htr) * i(vsense)
-wrdata headroom_sweep.txt v(vdd) p_heater
+wrdata headroom_sweep.txt v(supply) p_heater
 .endc
 .end

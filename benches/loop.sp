@@ -41,8 +41,8 @@ set num_threads=1
 optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * i(vsense) * 1e3
-let iq_op_ua = (-i(vsupply) - i(vsense)) * 1e6
-print p_op_mw iq_op_ua
+let bias_mv = v(xbias.src) * 1e3
+print p_op_mw bias_mv
 ac dec 40 1k 100meg
 alter vinject ac = 0
 alter iinject ac = 1

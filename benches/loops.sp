@@ -51,7 +51,8 @@ optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * v(htr) / 1k * 1e3
 let p2_op_mw = v(htr2) * i(vripple) * 1e3
-print p_op_mw p2_op_mw
+let bias_mv = v(xbias.src) * 1e3
+print p_op_mw p2_op_mw bias_mv
 ac dec 40 100k 1g
 let sense_follow = v(sns2) / v(htr2)
 let ccii_follow = v(rref2) / v(htr2)

@@ -27,8 +27,8 @@ set num_threads=1
 optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * v(htr) / 1k * 1e3
-let iq_op_ua = (-i(vsupply) - v(htr) / 1k) * 1e6
-print p_op_mw iq_op_ua
+let bias_mv = v(xdut.xbias.src) * 1e3
+print p_op_mw bias_mv
 ac dec 10 10k 1meg
 let htr_gain = mag(v(htr))
 let gate_gain = mag(v(xdut.gate)) / mag(v(vdd))

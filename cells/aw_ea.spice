@@ -59,10 +59,12 @@ xmgref sense NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9
 xmgtrip limit sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * ISOLATED WELLS
-* each well is its junction capacitance at 2 V reverse (120 um^2, 56 um), since the kit's pw2dn diode stalls ngspice
-cwell1 level VDD 42f
-cwell2 SUM VDD 42f
-cwell3 replica VDD 42f
+* The deep n-well sits at NB, which is quiet and above SUM, because at VDD its junction would put supply
+* ripple into SUM. Each well is its junction capacitance at 0.3 V reverse (120 um^2, 56 um), since the
+* kit's pw2dn diode stalls ngspice.
+cwell1 level NB 56f
+cwell2 SUM NB 56f
+cwell3 replica NB 56f
 
 * WIRE ESTIMATES
 cw1 SUM VSS 20f

@@ -34,16 +34,16 @@ xm2 VDD top left left sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=8
 * m3 over the diode m4 carries Im = (sqrt IX + sqrt IY)^2 / 4
 xm3 VDD top right right sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xm4 right right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-* single PMOS feeds keep the stack top 0.4 V below VDD at 2.7 V
-xmtopa top px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmtopb top px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+* the feed of the stack top is cascoded with 0.3 V to spare at 2.7 V, ss, 0 C (see CASCODES)
+xmtopa topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmtopb topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmlefta left IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmleftb left IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 
 * MEAN EXTRACTION
 * IG = 2 Im - (IX + IY) / 2 leaves the PMOS diode at gm
-xmtwicea gm right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmtwiceb gm right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmtwicea gmc right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmtwiceb gmc right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmhalfx gm px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmhalfy gm py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmgma gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
@@ -54,21 +54,38 @@ xmgmb gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.
 * mc over md sets V(ref) = 2 Vgs(IB) with IB = IU/2
 xmd mid mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmc ref ref mid mid sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmref ref pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 * ma and mb close the loop, IG injected at sq makes I1 - I2 = IG
 xma VDD ref sq sq sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmb sq sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xminjecta sq gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xminjectb sq gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xminjecta sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xminjectb sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
 
 * OUTPUT
 * IOUT sinks 2 I1 - IG - 2 IB = IG^2 / (8 IB) = IG^2 / (4 IU)
 xmouta IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutb IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmoutga IOUT gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutgb IOUT gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutua IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutub IOUT pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutga ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutgb ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+
+* CASCODES
+* Every PMOS copy whose drain voltage does not follow VDD is cascoded, and so is the 2 Im copy, because
+* the mean and the square each double a copy's error. A replica unit over 61 kOhm sets the PMOS cascode
+* gates 0.35 V below a unit's gate, which leaves the stack tops 0.6 V to VDD at 2.7 V, ss, 0 C.
+xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
+xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=199
+xmcbs pcas NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xcref ref pcas refc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xcinj sq pcas sqc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xcoutg IOUT pcas ogc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xcoutu IOUT pcas ouc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+* the NMOS cascode gate is a diode of one fifth of a unit's w/l on a PB unit, about 1.6 V
+xmnb ncas ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmnbs ncas PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xctwice gm ncas gmc VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161.2 ps=161.2
 
 * DELAY MATCH
 * IOUT is the difference of 2 I1 and IG, which triples any phase gap between them, so the IG copy
@@ -77,13 +94,20 @@ xrgmd gm gmd VSS sky130_fd_pr__res_high_po w=1 l=150
 xcgmd VDD gmd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ISOLATED WELLS
-* Each upper device sits in its own p-well over a deep n-well tied to VDD. The kit's pw2dn diode is
-* not placed, because its series resistance scales to picohms and stalls ngspice's operating point.
-* Each well gets the capacitance of that diode at 2 V reverse bias (0.231 fF/um^2, 0.260 fF/um) instead.
-cwm2 left VDD 137f
-cwm3 right VDD 137f
-cwmc mid VDD 120f
-cwma sq VDD 120f
+* Each upper device sits in its own p-well over a deep n-well. The deep n-well is held at dnw, an NMOS
+* diode on a PB unit (about 1.6 V, 0.3 V above the highest well at 2.7 V, ss, 0 C), not at VDD, because
+* a well junction to VDD couples supply ripple into the loop nodes (86 nA/V at 100 kHz for 137 fF).
+* The kit's pw2dn diode is not placed, because its series resistance scales to picohms and stalls
+* ngspice's operating point. Each well gets that diode's capacitance at 0.5 V reverse bias instead
+* (0.31 fF/um^2 and 0.32 fF/um on the device area plus 1.5 um of margin), and the deep n-well an
+* estimate of its capacitance to the substrate.
+xmdnw dnw dnw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmdnws dnw PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+cwm2 left dnw 182f
+cwm3 right dnw 182f
+cwmc mid dnw 158f
+cwma sq dnw 158f
+cdnw dnw VSS 400f
 
 * WIRE ESTIMATES
 cw1 IX VSS 30f
@@ -101,4 +125,13 @@ cw12 mid VSS 10f
 cw13 ref VSS 10f
 cw14 sq VSS 20f
 cw15 gmd VSS 10f
+cw16 pdio VSS 10f
+cw17 pcas VSS 30f
+cw18 ncas VSS 10f
+cw19 topc VSS 5f
+cw20 refc VSS 5f
+cw21 sqc VSS 5f
+cw22 ogc VSS 5f
+cw23 ouc VSS 5f
+cw24 gmc VSS 5f
 .ends aw_tlcore

@@ -17,8 +17,10 @@ xcc out VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * FOLLOWER AND RC
 * isolated p-well with the body at the source, so that the gate stays within the pair's output range
 xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-* well junction as its capacitance at 2 V reverse, since the kit's pw2dn diode stalls the operating point
-cwf src VDD 85f
+* The deep n-well sits at NB, a quiet 1.1 V above the highest VCTRL, because at VDD its junction would
+* put supply ripple into Rc. The junction is its capacitance at 0.3 V reverse, since the kit's pw2dn
+* diode stalls the operating point.
+cwf src NB 100f
 xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=170
 
 * MIRROR INPUT
