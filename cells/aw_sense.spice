@@ -29,7 +29,7 @@ xmb2 fb2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps
 * COMPENSATION
 * a small Miller capacitor, because its current jwC V(HTR) is an error against a sense current of I/100
 xcc cz X sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=10
+xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=40
 
 * SINK AND COPY
 xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
