@@ -32,9 +32,9 @@ xcc cz X sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=40
 
 * SINK AND COPY
-xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmsc X NB ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmkc pd NB nk VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
 * TURNAROUND

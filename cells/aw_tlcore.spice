@@ -3,7 +3,7 @@
 .subckt aw_tlcore VDD VSS IX IY IU IOUT PB NB
 
 * INPUT DIODES
-* two w=20 l=8 halves a side, 320 um^2, so the input copies stay within 0.3%
+* two w=20 l=8 halves a side, 320 um^2 for matching
 xmxina IX IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxinb IX IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmyina IY IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
@@ -12,19 +12,20 @@ xmuina IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41
 xmuinb IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 
 * TURNAROUNDS
-* each input copied once into a PMOS diode of two w=20 l=4 units (Vov near 0.25 V)
+* each input copied once into a PMOS diode of two w=40 l=8 units (Vov near 0.25 V), long because
+* PMOS mismatch, doubled by the mean and again by the square, dominates the core's error
 xmxcopya px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxcopyb px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopya py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopyb py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmucopya pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmucopyb pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpxa px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpxb px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpya py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpyb py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmpxa px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpxb px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpya py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpyb py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * GEOMETRIC MEAN
 * w=40 l=8 (320 um^2, Vov 0.23 V at 10.75 uA) for every loop device
@@ -34,9 +35,9 @@ xm2 VDD top left left sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=8
 * m3 over the diode m4 carries Im = (sqrt IX + sqrt IY)^2 / 4
 xm3 VDD top right right sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xm4 right right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-* the feed of the stack top is cascoded with 0.3 V to spare at 2.7 V, ss, 0 C (see CASCODES)
-xmtopa topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmtopb topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+* the feed of the stack top is cascoded (see CASCODES)
+xmtopa topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmtopb topc px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmlefta left IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmleftb left IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 
@@ -44,38 +45,40 @@ xmleftb left IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd
 * IG = 2 Im - (IX + IY) / 2 leaves the PMOS diode at gm
 xmtwicea gmc right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmtwiceb gmc right VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmhalfx gm px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmhalfy gm py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmgma gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmgmb gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmhalfx gm px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmhalfy gm py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmgma gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmgmb gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * SQUARER AND DIVIDER
 * w=25 l=12 (300 um^2) so the device at I2 = IG/8 still sits at Vov 0.12 V
 * mc over md sets V(ref) = 2 Vgs(IB) with IB = IU/2
 xmd mid mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmc ref ref mid mid sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 * ma and mb close the loop, IG injected at sq makes I1 - I2 = IG
 xma VDD ref sq sq sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmb sq sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xminjecta sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xminjectb sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xminjecta sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xminjectb sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * OUTPUT
 * IOUT sinks 2 I1 - IG - 2 IB = IG^2 / (8 IB) = IG^2 / (4 IU)
 xmouta IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutb IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmoutga ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutgb ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmoutga ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmoutgb ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * CASCODES
 * Every PMOS copy whose drain voltage does not follow VDD is cascoded, and so is the 2 Im copy, because
-* the mean and the square each double a copy's error. A replica unit over 61 kOhm sets the PMOS cascode
-* gates 0.35 V below a unit's gate, which leaves the stack tops 0.6 V to VDD at 2.7 V, ss, 0 C.
-xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
-xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=199
+* the mean and the square each double a copy's error. A replica unit over 104 kOhm sets the PMOS cascode
+* gates one NB unit's drop (0.4 V at slow, 0.55 V at tt) below a unit's gate, which splits the 0.64 V
+* from the stack top to VDD at 2.7 V, ss, 0 C between the copy and its cascode. The drop grows with the
+* bias current, so at the fast corner the cascodes leave saturation below about 3 V.
+xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24 as=24 pd=81.2 ps=81.2
+xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=320
 xmcbs pcas NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xcref ref pcas refc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2

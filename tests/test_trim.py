@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -278,6 +279,55 @@ def test_command_needs_environment():
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# LOAD SWEEP AT THE TRIMMED CODE
+
+def test_load_deck_sets_pins_header_and_temperature():
+    deck = trim.trimmed_load_deck(trim.LOAD_DECK.read_text(), 37, "/run/header.spice", "/run/cells.spice", 70.0)
+
+    pins = {bit: re.search(rf"^rt{bit} t{bit} (\S+) 10k$", deck, re.M)[1] for bit in range(6)}
+    assert pins == {0: "supply", 1: "0", 2: "supply", 3: "0", 4: "0", 5: "supply"}
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in deck
+    assert f".include {trim.ROOT / 'cells' / 'answatt.spice'}" in deck
+    assert re.search(r"^\.temp 70$", deck, re.M)
+    assert ".include cells/answatt.spice" not in deck
+
+
+@pytest.mark.parametrize("code, level", [(0, "0"), (63, "supply")])
+def test_load_deck_at_the_ends(code, level):
+    deck = trim.trimmed_load_deck(trim.LOAD_DECK.read_text(), code, "h", "n", 27.0)
+    assert re.findall(r"^rt\d t\d (\S+) 10k$", deck, re.M) == [level] * 6
+
+
+def test_load_deck_rejects_a_missing_pin_or_top_level():
+    text = trim.LOAD_DECK.read_text()
+    with pytest.raises(trim.TrimError):
+        trim.trimmed_load_deck(text.replace("rt3 t3 0 10k\n", ""), 32, "h", "n", 27.0)
+    with pytest.raises(trim.TrimError):
+        trim.trimmed_load_deck(text + ".include cells/answatt.spice\n", 32, "h", "n", 27.0)
+    with pytest.raises(trim.TrimError):
+        trim.trimmed_load_deck(text, 64, "h", "n", 27.0)
+
+
+def test_command_flatness(tmp_path):
+    code, figures, work = run_command(tmp_path, "flatness", SIGNOFF_TEMP="70")
+
+    assert code == 0
+    assert figures["code"] == 30
+    assert figures["err_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["wide_err_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["p_r1000_mw"] == pytest.approx(1.002 * 0.957, rel=1e-4)
+    assert [path.name for path in work.glob("load_sweep_*.sp")] == ["load_sweep_code30.sp"]
+
+
+def test_command_flatness_fails_on_a_missing_load(tmp_path):
+    code, figures, work = run_command(tmp_path, "flatness", "missing_load", SIGNOFF_TEMP="27")
+
+    assert figures.get("code") is None
+
+    assert code != 0
+    assert "err_pct" not in figures
 
 
 def test_command_rejects_unknown_mode():

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import math
 import numbers
 import os
@@ -11,6 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "trim_point.sp"
+LOAD_DECK = ROOT / "benches" / "flatness.sp"
+CURVES = ROOT / "benches" / "curves.py"
 
 TARGET_MW = 1.0
 BITS = 6
@@ -89,7 +92,7 @@ def format_temperature(temperature):
     return f"{temperature:g}"
 
 
-def parse_power(text, temperature):
+def check_run(text, temperature):
     errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)]
     if errors:
         raise TrimError(f"ngspice reported an error: {errors[0].strip()}")
@@ -101,6 +104,9 @@ def parse_power(text, temperature):
         if abs(float(value) - temperature) > 1e-6:
             raise TrimError(f"analysis ran at {value} C instead of {format_temperature(temperature)} C")
 
+
+def parse_power(text, temperature):
+    check_run(text, temperature)
     matches = re.findall(r"^\s*p_mw\s*=\s*(\S+)\s*$", text, re.M)
     if len(matches) != 1:
         raise TrimError(f"expected one line 'p_mw = number', found {len(matches)}")
@@ -142,25 +148,63 @@ class NgspiceMeasure:
 
     def __call__(self, code):
         name = f"trim_point_{format_temperature(self.temperature)}c_code{code:02d}"
-        deck = self.directory / f"{name}.sp"
-        log = self.directory / f"{name}.log"
-        deck.write_text(self.deck(code))
-
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                 text=True, timeout=RUN_TIMEOUT_S)
-        except FileNotFoundError:
-            raise TrimError("ngspice not found") from None
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"{deck.name} ran out of time after {RUN_TIMEOUT_S} s") from None
-        log.write_text(run.stdout)
-        if run.returncode != 0:
-            raise TrimError(f"ngspice failed on {deck.name} with exit code {run.returncode}, see {log.name}")
-
-        power = parse_power(run.stdout, self.temperature)
+        output = run_ngspice(self.directory, name, self.deck(code))
+        power = parse_power(output, self.temperature)
         print(f"code {code} at {format_temperature(self.temperature)} C: {power:.6g} mW", file=sys.stderr)
         return power
+
+
+def run_ngspice(directory, name, text):
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(text)
+
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, timeout=RUN_TIMEOUT_S)
+    except FileNotFoundError:
+        raise TrimError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise TrimError(f"{deck.name} ran out of time after {RUN_TIMEOUT_S} s") from None
+    log.write_text(run.stdout)
+    if run.returncode != 0:
+        raise TrimError(f"ngspice failed on {deck.name} with exit code {run.returncode}, see {log.name}")
+    return run.stdout
+
+
+# LOAD SWEEP AT THE TRIMMED CODE
+
+def trimmed_load_deck(text, code, header, netlist, temperature):
+    # The load sweep reuses the plain flatness deck. Its trim pins are set to the code, and the
+    # sign-off header, netlist and temperature go where it includes the top level.
+    if not 0 <= code <= LAST_CODE:
+        raise TrimError(f"code {code} is outside 0 to {LAST_CODE}")
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"rt(\d) t\1 (?:0|supply) 10k", line.strip())
+        if match:
+            bit = int(match[1])
+            found.append(bit)
+            lines[index] = f"rt{bit} t{bit} {'supply' if code >> bit & 1 else '0'} 10k"
+    if sorted(found) != list(range(BITS)):
+        raise TrimError(f"the load deck sets trim pins {sorted(found)} instead of 0 to {LAST_CODE.bit_length() - 1} once each")
+
+    top = ".include cells/answatt.spice"
+    if lines.count(top) != 1:
+        raise TrimError(f"the load deck includes the top level {lines.count(top)} times instead of once")
+    lines[lines.index(top)] = "\n".join([f".include {header}", f".include {netlist}",
+                                         f".include {ROOT / 'cells' / 'answatt.spice'}",
+                                         f".temp {format_temperature(temperature)}"])
+    return "\n".join(lines) + "\n"
+
+
+def load_curves():
+    specification = importlib.util.spec_from_file_location("curves", CURVES)
+    curves = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(curves)
+    return curves
 
 
 # COMMANDS
@@ -190,12 +234,41 @@ def run_drift(environment):
     print(f"drift_pct = {abs(power / result.power_mw - 1.0) * 100.0:.6g}")
 
 
-COMMANDS = {"trim": run_trim, "drift": run_drift}
+def run_flatness(environment):
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise TrimError("SIGNOFF_TEMP is not set to a number") from None
+
+    measure = NgspiceMeasure(environment, TRIM_TEMP)
+    result = trim(measure)
+    try:
+        text = LOAD_DECK.read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the load deck: {error}") from None
+    deck = trimmed_load_deck(text, result.code, measure.header, measure.netlist, temperature)
+    output = run_ngspice(measure.directory, f"load_sweep_code{result.code:02d}", deck)
+    check_run(output, temperature)
+
+    curves = load_curves()
+    try:
+        figures = curves.flatness(output)
+    except curves.CurveError as error:
+        raise TrimError(f"load sweep: {error}") from None
+
+    print(f"code = {result.code}")
+    for load in curves.WIDE_LOADS:
+        print(f"p_r{load}_mw = {curves.read_figures(output, [f'p_r{load}_mw'])[f'p_r{load}_mw']:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+COMMANDS = {"trim": run_trim, "drift": run_drift, "flatness": run_flatness}
 
 
 def main(arguments, environment):
     if len(arguments) != 1 or arguments[0] not in COMMANDS:
-        print("usage: trim.py trim|drift", file=sys.stderr)
+        print("usage: trim.py trim|drift|flatness", file=sys.stderr)
         return 2
     try:
         COMMANDS[arguments[0]](environment)

@@ -9,4 +9,6 @@ The diode model scales its series resistance as rs/area with rs = 9e-10, so a we
 The diode alone, between two voltage sources, behaves well: 2 pA of leakage and 137 fF at 2 V of reverse bias.
 
 ## Fix
-Every isolated well carries the capacitance that the kit's diode shows at 2 V reverse bias, 0.231 fF/um^2 of well area plus 0.260 fF/um of perimeter, as a capacitor from the well to VDD (the deep n-well is tied to VDD). The estimate uses the device area plus 1.5 um of well margin all round. The leakage of a few picoamperes is left out. With the capacitors in place the core's operating point converges at tt, slow and fast, and IOUT agrees with the expected IG^2/(4 IU) within the core's square-law error.
+Every isolated well carries the capacitance that the kit's diode shows at its reverse bias, as a capacitor from the well to its deep n-well. At 2 V the diode gives 0.231 fF/um^2 of well area plus 0.260 fF/um of perimeter, at 0.5 V 0.310 fF/um^2 plus 0.321 fF/um. The estimate uses the device area plus 1.5 um of well margin all round. The leakage of a few picoamperes is left out. With the capacitors in place the core's operating point converges at tt, slow and fast, and IOUT agrees with the expected IG^2/(4 IU) within the core's square-law error.
+
+Where the deep n-wells connect is a separate matter, covered in the note on supply ripple through the wells.
