@@ -24,7 +24,7 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
-save htr load
+save htr load vdd xdut.xsense.tp xdut.xsense.tn xdut.xccii.tp xdut.xccii.tn
 tran 5n 100u
 let p_heater = v(htr) * v(htr) / v(load)
 wrdata step_power.txt p_heater
@@ -33,5 +33,15 @@ meas tran p_high avg p_heater from=75u to=80u
 let p_low_mw = p_low * 1e3
 let p_high_mw = p_high * 1e3
 print p_low_mw p_high_mw
+
+* TAIL HEADROOM
+* The pairs' tails are two devices in series, and their voltage through both edges shows whether
+* the tail currents hold while V(HTR) swings.
+let sense_ptail = v(vdd) - v(xdut.xsense.tp)
+let ccii_ptail = v(vdd) - v(xdut.xccii.tp)
+meas tran sense_ptail_min_v min sense_ptail from=55u to=100u
+meas tran sense_ntail_min_v min v(xdut.xsense.tn) from=55u to=100u
+meas tran ccii_ptail_min_v min ccii_ptail from=55u to=100u
+meas tran ccii_ntail_min_v min v(xdut.xccii.tn) from=55u to=100u
 .endc
 .end

@@ -3,7 +3,7 @@
 .subckt aw_driver VDD GATE HTR SNS
 
 * DRIVER
-* ten rows of ten fingers give 100 units of w=6 l=2; l=2 keeps the sense ratio within 0.2%
+* ten rows of ten fingers give 100 units of w=6 l=2, each the size of the sense unit
 xmd0 HTR GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=10 ad=19.8 as=19.8 pd=72.6 ps=72.6
 xmd1 HTR GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=10 ad=19.8 as=19.8 pd=72.6 ps=72.6
 xmd2 HTR GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=10 ad=19.8 as=19.8 pd=72.6 ps=72.6

@@ -3,7 +3,7 @@
 .subckt aw_rref RREF VSS VDD T0 T1 T2 T3 T4 T5
 
 * BASE
-* 21 units of w=1 l=9.5 (3.47 kOhm each) give 72.8 kOhm; every segment uses the same unit so the trim steps track
+* 21 units of w=1 l=9.5 (3.47 kOhm each) give 72.8 kOhm, and every segment uses the same unit so the steps track
 xrb0 RREF b1 VSS sky130_fd_pr__res_high_po w=1 l=9.5
 xrb1 b1 b2 VSS sky130_fd_pr__res_high_po w=1 l=9.5
 xrb2 b2 b3 VSS sky130_fd_pr__res_high_po w=1 l=9.5

@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - high
      - A conveyor pushed out of range loses IX or IY, Iout falls to zero and GATE rails low. The state is stable and a second DC solution.
      - Guard in aw_ea above V(HTR) = VDD - 0.9 V, GATE clamp at 3 mA, soft start of Ictrl after the bias is up.
-     - row startup (10 us ramps to 2.7 and 3.6 V), and the faults bench from GATE at 0 V with HTR at VDD, an open and a shorted heater
+     - row startup (10 us ramps to 2.7 and 3.6 V), and the recovery bench, which starts from GATE at 0 V with HTR at VDD, opens the heater and shorts it
    * - DR4
      - high
      - A Miller stage referred to VSS holds GATE still, so the driver turns supply ripple into heater voltage and rejection falls to 4 to 22 dB.
@@ -36,7 +36,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - medium
      - A PMOS input pair stops near 1.3 V at 2.7 V, ss, 0 C, below the load step's peak of V(HTR).
      - Complementary input pairs in both conveyors, the NMOS pair in an isolated p-well.
-     - step bench at slow, which prints the conveyors' tail currents (row load_step); row flatness_wide
+     - step bench at slow (row load_step), which prints the headroom of each conveyor's tail devices through both edges; row flatness_wide
    * - DR6
      - high
      - Unequal drain voltages on X and Z copies and plain outputs in aw_vtoi move power by 3.6 to 9% over the supply range.
@@ -72,3 +72,18 @@ The architecture was reviewed before design work by reviewers who had no part in
      - A plain MSB-first search can stop a whole step from the target.
      - trim.py compares the final code with both neighbours and keeps the closer.
      - tests of trim.py; row trimmed
+   * - R2-1
+     - high
+     - The flatness and model rows run in a configuration of kind models, so they judge the schematic core. A drawn core that reads 3.5% would pass as long as the schematic reads 1.5%.
+     - The core's analog configuration must run the flatness and model benches on the whole circuit with the extracted aw_tlcore in place of the schematic, at every corner and with the same limits.
+     - not built: the drawn core and the model are open items in signoff/pending, whose description carries this rule
+   * - R2-2
+     - high
+     - Flatness was to run at code 32, while a trimmed part at res high uses a larger Rref and so a wider IX/IY (up to 2.25). The geometric-mean error grows with that ratio.
+     - The flatness bench trims at 27 C with trim.py first and sweeps the load at that code and the corner's temperature. The load sweep at code 32 stays as the loadcurve bench. The core is sized for IX/IY from 0.42 to 2.25.
+     - flatness bench (row flatness); tests of trim.py for the load deck
+   * - R2-3
+     - high
+     - The isolated p-wells couple VDD ripple into translinear nodes through their junctions to a deep n-well at VDD, and no netlist carried that junction.
+     - Every isolated well carries its junction capacitance (the kit's pw2dn diode stalls ngspice, so its capacitance is placed as a capacitor). The deep n-wells of the core, the V-to-I converter and the error amplifier sit at quiet VSS-referred nodes above their wells. The conveyors' pair wells stay on VDD, where the junction feeds a tail.
+     - psrr bench, which read 27.8 dB at tt with the deep n-wells on VDD and 41.7 dB once they moved
