@@ -73,12 +73,12 @@ xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=
 
 * CASCODES
 * Every PMOS copy whose drain voltage does not follow VDD is cascoded, and so is the 2 Im copy, because
-* the mean and the square each double a copy's error. A replica unit over 104 kOhm sets the PMOS cascode
-* gates one NB unit's drop (0.4 V at slow, 0.55 V at tt) below a unit's gate, which splits the 0.64 V
+* the mean and the square each double a copy's error. A replica unit over 124 kOhm sets the PMOS cascode
+* gates one NB unit's drop (0.45 V at slow, 0.65 V at tt) below a unit's gate, which splits the 0.64 V
 * from the stack top to VDD at 2.7 V, ss, 0 C between the copy and its cascode. The drop grows with the
 * bias current, so at the fast corner the cascodes leave saturation below about 3 V.
 xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24 as=24 pd=81.2 ps=81.2
-xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=320
+xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=380
 xmcbs pcas NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xcref ref pcas refc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2

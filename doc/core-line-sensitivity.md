@@ -7,4 +7,6 @@ The function bench at tt gave 1.037 mW at 2.7 V and 0.955 mW at 3.6 V, about 9%/
 A DC sweep of the core alone, with ideal input currents, reproduced the 9%. Device currents from that sweep showed where it came from. The PMOS copies whose drain sits at a VSS-referred node (the feed of the geometric-mean stack top, the squarer bias, the IG injection and the output copies) change by 2 to 4% from 2.7 to 3.6 V, while their diodes stay put. The mean extraction IG = 2 Im - (IX + IY)/2 doubles the error of the stack feed, and the squarer doubles it again.
 
 ## Fix
-Those PMOS copies and the 2 Im NMOS copy are cascoded. The PMOS cascode gates come from a replica unit over a resistor, one bias unit's drop below a unit's gate. That fits under the stack tops at 2.7 V, ss, 0 C, where 0.64 V lie between the stack top and VDD. With 104 kOhm the core alone (DC sweep, ideal inputs) moves by 0.9% from 2.7 to 3.6 V at tt, 1.2% at slow and 2.1% at fast, where the drop of 1 V pushes the cascodes out of saturation below about 3 V. A smaller resistor leaves the copies at the edge of saturation at slow, which costs load flatness there. A larger one costs the fast corner.
+Those PMOS copies and the 2 Im NMOS copy are cascoded. The PMOS cascode gates come from a replica unit over a resistor, one bias unit's drop below a unit's gate. That fits under the stack tops at 2.7 V, ss, 0 C, where 0.64 V lie between the stack top and VDD. With 104 kOhm the core alone (DC sweep, ideal inputs) moves by 0.9% from 2.7 to 3.6 V at tt, 1.2% at slow and 2.1% at fast, where the drop of 1 V pushes the cascodes out of saturation below about 3 V. A smaller resistor leaves the copies at the edge of saturation at slow, which costs load flatness there. A larger one costs the fast corner. We settled on 124 kOhm, which moved the flatness bench at slow from 3.15% to 2.91% (at the trimmed code).
+
+The headroom row is still missed (3.17 V at slow and 0.5 kOhm), because the cascodes leave saturation near the bottom of the supply range at the corners where the bias current is high or the stack is tall.
