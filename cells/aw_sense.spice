@@ -8,15 +8,17 @@ xmtp1 tpm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 p
 xmtp2 tp PB tpm VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmp1 fb1 X tp tp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xmp2 fb2 Y tp tp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* NMOS pair in an isolated p-well with the body at the tail
+* NMOS pair in an isolated p-well with the body at the tail, on half a unit like the PMOS pair
 xmtn1 tnm NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmtn2 tn NB tnm VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmn1 ft1 X tn tn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmn2 ft2 Y tn tn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* the pair's well as the kit's pw2dn capacitance at 2 V reverse, since that diode stalls the operating point
+* The pair's well is the kit's pw2dn capacitance at 2 V reverse, since that diode stalls the operating
+* point. Its deep n-well stays on VDD, because the tail rises above every quiet bias at high V(HTR).
 cwtn tn VDD 40f
 
 * FOLDED CASCODE
+* unit tails fold both pairs into an NMOS mirror load, with the bias cascode gates
 xmt1 ft1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmt2 ft2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmtc1 d1 PC ft1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -27,17 +29,21 @@ xmb1 fb1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps
 xmb2 fb2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * COMPENSATION
-* a small Miller capacitor, because its current jwC V(HTR) is an error against a sense current of I/100
-xcc cz X sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* a small Miller capacitor (0.39 pF), because its current jwC V(HTR) is an error against a sense current
+* of I/100, and 13 kOhm in series to keep its zero in the left half plane
+xcc cz X sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=40
 
 * SINK AND COPY
-xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
+* l=2 for matching (l=4 loads the gate node so much that the loop loses its margin)
+* cascodes of l=1 at NB leave X working down to 0.45 V
+xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
 xmsc X NB ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
+xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
 xmkc pd NB nk VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
 * TURNAROUND
+* cascoded PMOS mirror, so that Z sources into the core's NMOS diode at an equal drain voltage
 xmm1 pm1 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmmc1 pd PC pm1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
 xmm2 pm2 pd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2
