@@ -21,8 +21,8 @@ xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 
 * put supply ripple into Rc. The junction is its capacitance at 0.3 V reverse, since the kit's pw2dn
 * diode stalls the operating point.
 cwf src NB 100f
-* Rc of 56.6 kOhm is centred so that code 32 gives 1.00 mW at tt with the simulated core error
-xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=173
+* Rc of 55.4 kOhm is centred so that code 32 gives 1.00 mW at tt with the simulated core error
+xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=169.5
 
 * MIRROR INPUT
 * four units of 2.69 uA, gates taken below the cascodes

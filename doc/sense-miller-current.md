@@ -7,4 +7,6 @@ With the power loop stable, the IX path still lagged 39 degrees at 1 MHz, althou
 aw_sense is compensated by a Miller capacitor from X to its gate node. X carries the heater voltage, so the capacitor passes jwC V(HTR) around the sink. Against a sense current of I(HTR)/100 this is an error of wC R(HTR) 100, which is 32 degrees at 1 MHz for 1 pF and 1 kOhm.
 
 ## Fix
-The Miller capacitor is 0.24 pF of MiM. With it the lag of IX fell to 15 degrees at 1 MHz in the same AC run at tt. The NMOS pair's tail was then halved to keep the conveyor's crossover near 20 MHz, and 13 kOhm in series with the capacitor moves its zero into the left half plane. The conveyor's own margin is 57 degrees at fast in the loops bench after these two changes.
+We cut the Miller capacitor to 0.24 pF of MiM, and the lag of IX fell to 15 degrees at 1 MHz in the same AC run at tt. The conveyor's own margin then needed two more changes: half a unit of tail for the NMOS pair, and 13 kOhm in series with the capacitor to move its zero into the left half plane.
+
+A later step to l=4 for the sink and its copy, to halve the spread of the sense ratio over 20 seeds, loaded the gate node so much that the conveyor's margin fell to 2 degrees at fast. The final cell uses l=2 with 0.39 pF, which gives 70 degrees at tt and 56 degrees at fast in the loops bench.
