@@ -13,4 +13,4 @@ signoff:
 
 # power at 0.5, 1 and 1.5 kOhm from the whole circuit at typical
 demo:
-	signoff sim $(CONFIG) loadcurve --corner tt | grep -E '^ *p_r(500|1000|1500)_mw'
+	signoff sim $(CONFIG) loadcurve --corner tt | tr ',:' '\n\n' | grep -E '^ *p_r(500|1000|1500)_mw'

@@ -1,0 +1,93 @@
+# Answatt
+
+Answatt is a constant-power heater driver for SKY130. It holds 1 mW in the heater of a thermal flow sensor (0.5 to 1.5 kOhm, to ground) from a 2.7 to 3.6 V supply over 0 to 70 C, built only from g5v0d10v5 transistors, res_high_po resistors and MiM capacitors.
+
+A PMOS driver with a 1:100 sense device feeds the heater. One current conveyor copies the sense current and another copies the heater voltage onto a trimmed reference resistor. A strong-inversion MOS translinear core (a geometric-mean loop followed by a squarer/divider) forms their product over a unit current, and an error amplifier holds that product equal to a control current. Power then follows
+
+    P = N * Rref * IU * Ictrl = VCTRL^2 / 360 Ohm
+
+with N = 100, Rref = 86.6 kOhm at trim code 32, and IU = 4 Ictrl = VCTRL / Rc. VCTRL = 0.600 V gives 1 mW.
+
+## Block diagram
+
+```
+ VCTRL --> aw_vtoi --IU--------------------------------+
+              |                                       v
+              +--Ictrl--> SUM <--IOUT-- aw_tlcore <-- IX <-- aw_sense <-- SNS --+
+                           |                ^                    ^              |
+                           v                |                    | Y            |
+                         aw_ea --> GATE --> aw_driver --> HTR ---+-----> heater to VSS
+                           ^                |                    |
+                           +--- guard ------+                    v Y
+                                            IY <---- aw_ccii --> RREF --> aw_rref <-- T0..T5
+ aw_bias --> PB NB PC NC to every block
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 2.7 to 3.6 V |
+| HTR | output | heater, 0.5 to 1.5 kOhm to VSS |
+| VCTRL | input | power setting, 0.600 V for 1 mW (0.30 to 0.85 V for 0.25 to 2 mW) |
+| T0..T5 | input | trim code, static CMOS levels, T5 the MSB, code 32 the middle |
+
+## Blocks
+
+| Cell | Function |
+|---|---|
+| aw_bias | constant-gm bias with start-up, unit currents of about 5 uA |
+| aw_vtoi | V-to-I converter (op-amp, follower, Rc) with cascoded IU and Ictrl outputs and a soft start of Ictrl |
+| aw_ccii | class-A CCII+ that copies V(HTR) onto Rref, equal cascoded X and Z outputs |
+| aw_rref | Rref = 72.7 kOhm + code x 433 Ohm, series binary trim with NMOS shorting switches |
+| aw_sense | CCII that holds SNS at V(HTR), sinks the sense current and sources its copy |
+| aw_driver | 100 PMOS units and one sense unit |
+| aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells |
+| aw_ea | common-gate current input at SUM, Miller stage referred to VDD, HTR guard and GATE clamp |
+
+The top level cells/answatt.spice only wires these leaves.
+
+## Results
+
+The figures below come from `signoff run signoff/answatt.toml` (the whole run that `make check` makes) on the schematic netlists with junction areas and estimated wire loads, at the circuit of commit 125579f. No block is drawn or extracted yet, and the model does not exist, so no figure comes from an extracted layout or from the model. Each cell gives the worst value at that corner.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typical (mW, 1 kOhm, code 32) | 0.8696 to 1.1765 | 1.003 | | | met |
+| function (mW) | 0.8696 to 1.1765 | 1.003 | 0.926 | 1.111 | met |
+| startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.001 to 1.009 | 0.909 to 0.926 | 1.111 to 1.128 | met |
+| headroom (V) | at most 2.7 | 2.72 | 3.16 | 2.82 | missed, pending |
+| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.99 | 2.68 | 1.57 | met |
+| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 3.02 | 4.12 | 4.00 | missed, pending |
+| trimmed (%, 20 seeds) | at most 1 | 0.25 | | | met |
+| untrimmed (%, 20 seeds) | -13 to +17.6 | -12.4 to +17.59 | | | met |
+| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.26 | 5.43 | 5.00 | met |
+| psrr (dB at 100 kHz) | at least 30 | 45.6 | 37.2 | 43.6 | met |
+| quiescent (uA) | at most 400 | 299 | | | met |
+| load_step (us) | at most 2 | 1.39 | 1.66 | 1.13 | met |
+| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 65.3 | 73.2 | 57.3 | met |
+| inner_loops (deg) | at least 45 | 63.0 | 68.0 | 56.7 | met |
+| model (%) | at most 1 | | | | not built, pending |
+| setpoint_range (%, stretch) | at most 3 | 9.9 | 9.7 | 10.4 | missed, pending |
+
+The run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the drawn core, the model and the planted faults).
+
+## Getting started
+
+```
+make demo     # whole circuit at typical, prints power at 0.5, 1 and 1.5 kOhm
+make check    # pytest, then signoff run signoff/answatt.toml
+```
+
+Both need ngspice and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top level |
+| benches/ | ngspice decks for every row, and the scripts that turn their data into figures |
+| trim/ | trim.py, the production trim (binary search from the MSB, then the closer neighbour) |
+| tests/ | pytest cases for trim.py and the figure scripts |
+| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
+| doc/ | the design review table and the notes on design failures |
