@@ -12,4 +12,4 @@ ngspice's operating point failed its gmin and source stepping and fell back to a
 - The loops bench drives a second driver and a second pair of conveyors from the same GATE, with ripple in series with the second heater, so the conveyors' loops are measured without the power loop.
 
 ## Limits of the fix
-The operating point that optran leaves is the last point of its own transient, and it is not a settled DC solution. In a run with 0 V meters around aw_ccii, the capacitor and gate currents at X still summed to about 1 uA at that point, against 11 uA in the branch, while a normal transient of the same circuit settled fully. The AC benches therefore linearise about a point that is close to, not exactly at, the working point. Power at that point matches the transient's to 0.01% at tt. Block currents under mismatch must come from transients, as the seed runs in the core note do.
+The operating point that optran leaves is the last point of its own transient, and it is not a settled DC solution. In a run with 0 V meters around aw_ccii, the capacitor and gate currents at X still summed to about 1 uA at that point, against 11 uA in the branch, while a normal transient of the same circuit settled fully. The AC benches therefore linearise about a point that is close to, not exactly at, the working point. Power at that point matches the transient's to 0.01% at tt. Block currents under mismatch must come from transients, as the seed runs in the mismatch note do.
