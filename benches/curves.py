@@ -2,9 +2,10 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from datafile import DataError, locate, read_columns, read_text
 
 FLAT_LOADS = (500, 707, 1000, 1299, 1500)
 WIDE_LOADS = (400, 500, 707, 1000, 1299, 1500, 2200)
@@ -19,22 +20,6 @@ class CurveError(Exception):
 
 # INPUT
 
-def locate(name, environment):
-    path = Path(name)
-    if path.is_absolute():
-        return path
-    if not environment.get("SIGNOFF_DIR"):
-        raise CurveError("SIGNOFF_DIR is not set")
-    return Path(environment["SIGNOFF_DIR"]) / path
-
-
-def read_text(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise CurveError(f"cannot read {path}: {error.strerror}") from None
-
-
 def read_figures(text, names):
     figures = {}
     for name in names:
@@ -48,26 +33,6 @@ def read_figures(text, names):
             raise CurveError(f"{name} is not a positive number: {value!r}")
         figures[name] = value
     return figures
-
-
-def read_columns(text, columns, name):
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise CurveError(f"{name} line {number}: {len(fields)} columns instead of {columns}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise CurveError(f"{name} line {number}: not a number") from None
-    if len(rows) < 2:
-        raise CurveError(f"{name} holds fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{name} holds a value that is not finite")
-    return data
 
 
 # FIGURES
@@ -95,7 +60,7 @@ def setpoint(text):
 def headroom(data, start):
     # Columns: time, supply, time, power, as wrdata writes two vectors.
     time, supply, power = data[:, 0], data[:, 1], data[:, 3]
-    if np.any(np.diff(time) <= 0) or not np.array_equal(time, data[:, 2]):
+    if len(time) < 2 or np.any(np.diff(time) <= 0) or not np.array_equal(time, data[:, 2]):
         raise CurveError("time does not increase, or the two time columns differ")
     if not time[0] < start < time[-1]:
         raise CurveError(f"the sweep start {start:g} s lies outside the data")
@@ -135,11 +100,11 @@ def main(arguments, environment):
                 start = float(arguments[2])
             except ValueError:
                 raise CurveError(f"not a time: {arguments[2]!r}") from None
-            figures = {"vmin_v": headroom(read_columns(read_text(path), 4, path.name), start)}
+            figures = {"vmin_v": headroom(read_columns(path, 4), start)}
         else:
             print(usage, file=sys.stderr)
             return 2
-    except CurveError as error:
+    except (CurveError, DataError) as error:
         print(f"curves.py: {error}", file=sys.stderr)
         return 1
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from datafile import DataError, locate, read_columns
+
 MIN_POINTS = 3
 
 
@@ -15,39 +17,11 @@ class MarginError(Exception):
 
 # INPUT
 
-def locate(name, environment):
-    path = Path(name)
-    if path.is_absolute():
-        return path
-    if not environment.get("SIGNOFF_DIR"):
-        raise MarginError("SIGNOFF_DIR is not set")
-    return Path(environment["SIGNOFF_DIR"]) / path
-
-
 def read_loop(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MarginError(f"cannot read {path}: {error.strerror}") from None
-
     # wrdata writes one complex vector as frequency, real and imaginary part
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise MarginError(f"{path.name} line {number}: {len(fields)} columns instead of 3")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise MarginError(f"{path.name} line {number}: not a number") from None
-
-    if len(rows) < MIN_POINTS:
-        raise MarginError(f"{path.name} holds {len(rows)} points, fewer than {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MarginError(f"{path.name} holds a value that is not finite")
+    data = read_columns(path, 3)
+    if len(data) < MIN_POINTS:
+        raise MarginError(f"{path.name} holds {len(data)} points, fewer than {MIN_POINTS}")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MarginError(f"{path.name}: frequency is not positive and increasing")
@@ -118,7 +92,7 @@ def main(arguments, environment):
                 results[name] = phase_margin(frequency, gain)
             except MarginError as error:
                 raise MarginError(f"{path.name}: {error}") from None
-    except MarginError as error:
+    except (MarginError, DataError) as error:
         print(f"margin.py: {error}", file=sys.stderr)
         return 1
 

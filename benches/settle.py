@@ -2,9 +2,10 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from datafile import DataError, locate, read_columns
 
 BAND = 0.01
 FINAL_SHARE = 0.1
@@ -23,41 +24,6 @@ def parse_time(text):
     if not match:
         raise SettleError(f"not a time: {text!r}")
     return float(match[1]) * SCALES[match[2].lower()]
-
-
-def locate(name, environment):
-    path = Path(name)
-    if path.is_absolute():
-        return path
-    if not environment.get("SIGNOFF_DIR"):
-        raise SettleError("SIGNOFF_DIR is not set")
-    return Path(environment["SIGNOFF_DIR"]) / path
-
-
-def read_columns(path, columns):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SettleError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise SettleError(f"{path.name} line {number}: {len(fields)} columns instead of {columns}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise SettleError(f"{path.name} line {number}: not a number") from None
-
-    if not rows:
-        raise SettleError(f"{path.name} holds no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SettleError(f"{path.name} holds a value that is not finite")
-    return data
 
 
 # SETTLING
@@ -131,7 +97,7 @@ def main(arguments, environment):
     try:
         data = read_columns(locate(arguments[0], environment), 2)
         rise, fall = settle(data[:, 0], data[:, 1], parse_time(arguments[1]), parse_time(arguments[2]))
-    except SettleError as error:
+    except (SettleError, DataError) as error:
         print(f"settle.py: {error}", file=sys.stderr)
         return 1
 

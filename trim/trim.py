@@ -201,6 +201,9 @@ def trimmed_load_deck(text, code, header, netlist, temperature):
 
 
 def load_curves():
+    # curves.py imports its neighbour datafile.py, as it does when run as a script
+    if str(CURVES.parent) not in sys.path:
+        sys.path.insert(0, str(CURVES.parent))
     specification = importlib.util.spec_from_file_location("curves", CURVES)
     curves = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(curves)
@@ -216,11 +219,15 @@ def run_trim(environment):
     print(f"err_pct = {abs(deviation_pct(result.power_mw)):.6g}")
 
 
-def run_drift(environment):
+def corner_temperature(environment):
     try:
-        temperature = float(environment["SIGNOFF_TEMP"])
+        return float(environment["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise TrimError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def run_drift(environment):
+    temperature = corner_temperature(environment)
 
     result = trim(NgspiceMeasure(environment, TRIM_TEMP))
     if temperature == TRIM_TEMP:
@@ -235,10 +242,7 @@ def run_drift(environment):
 
 
 def run_flatness(environment):
-    try:
-        temperature = float(environment["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise TrimError("SIGNOFF_TEMP is not set to a number") from None
+    temperature = corner_temperature(environment)
 
     measure = NgspiceMeasure(environment, TRIM_TEMP)
     result = trim(measure)
