@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - high
      - A conveyor pushed out of range loses IX or IY, Iout falls to zero and GATE rails low. The state is stable and a second DC solution.
      - Guard in aw_ea above V(HTR) = VDD - 0.9 V, GATE clamp at 3 mA, soft start of Ictrl after the bias is up.
-     - row startup (10 us ramps to 2.7 and 3.6 V), and the recovery bench, which starts from GATE at 0 V with HTR at VDD, opens the heater and shorts it
+     - row startup (10 us ramps to 2.7 and 3.6 V), and the recovery bench with the project's rows recovery_start, recovery_open, recovery_short and short_current (from GATE at 0 V with HTR at VDD, an open heater, a 10 Ohm short)
    * - DR4
      - high
      - A Miller stage referred to VSS holds GATE still, so the driver turns supply ripple into heater voltage and rejection falls to 4 to 22 dB.

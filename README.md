@@ -67,10 +67,14 @@ The figures below come from `signoff run signoff/answatt.toml` (the whole run th
 | load_step (us) | at most 2 | 1.39 | 1.66 | 1.13 | met |
 | phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 65.3 | 73.2 | 57.3 | met |
 | inner_loops (deg) | at least 45 | 63.0 | 68.0 | 56.7 | met |
+| recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1.003 | 0.926 | 1.111 | met |
+| recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1.003 | 0.926 | 1.111 | met |
+| recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1.003 | 0.926 | 1.111 | met |
+| short_current (mA, 10 Ohm heater) | at most 3 | 2.20 | 2.24 | 2.31 | met |
 | model (%) | at most 1 | | | | not built, pending |
 | setpoint_range (%, stretch) | at most 3 | 9.9 | 9.7 | 10.4 | missed, pending |
 
-The run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the drawn core, the model and the planted faults).
+The four recovery rows are the project's own, for the start and fault cases of the design review. The run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the drawn core, the model and the planted faults).
 
 ## Getting started
 
