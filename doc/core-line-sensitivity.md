@@ -10,3 +10,14 @@ A DC sweep of the core alone, with ideal input currents, reproduced the 9%. Devi
 Those PMOS copies and the 2 Im NMOS copy are cascoded. The PMOS cascode gates come from a replica unit over a resistor, one bias unit's drop below a unit's gate. That fits under the stack tops at 2.7 V, ss, 0 C, where 0.64 V lie between the stack top and VDD. With 104 kOhm the core alone (DC sweep, ideal inputs) moves by 0.9% from 2.7 to 3.6 V at tt, 1.2% at slow and 2.1% at fast, where the drop of 1 V pushes the cascodes out of saturation below about 3 V. A smaller resistor leaves the copies at the edge of saturation at slow, which costs load flatness there. A larger one costs the fast corner. We settled on 124 kOhm, which moved the flatness bench at slow from 3.15% to 2.91% (at the trimmed code).
 
 The headroom row is still missed (3.17 V at slow and 0.5 kOhm), because the cascodes leave saturation near the bottom of the supply range at the corners where the bias current is high or the stack is tall.
+
+## Attempts on the headroom row
+The headroom row stays open. These are the attempts so far, each from a DC sweep of the core alone (ideal inputs, 2.7 to 3.6 V) or from the headroom bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | cascode the PMOS copies and the 2 Im copy | core alone 9% to about 1% at tt; bench 3.47 V to 2.66 V at tt, 3.16 V at slow and 0.5 kOhm |
+| 2 | cascode bias resistor 61, 104, 124 kOhm | slow flatness and fast line sensitivity trade against each other; 124 kOhm kept |
+| 3 | cascode the NMOS input copies too | core alone worse, 0.87% to 1.16% at slow and 0.70% to 1.03% at tt; not kept |
+
+At slow and 0.5 kOhm the whole circuit still gains 2.2% of power from 3.6 to 2.7 V in the headroom bench, while the core alone at the 1 kOhm currents moves by 0.9%. The rest is not yet traced to a block. A slower supply ramp (2 mV/us instead of 8 mV/us) gave the same 3.18 V, so the figure is static.
