@@ -49,7 +49,7 @@ The top level cells/answatt.spice only wires these leaves.
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` (the whole run that `make check` makes) on the schematic netlists with junction areas and estimated wire loads, in the CI run (`.ci/run` on a clean clone) of commit 8f82279. No block is drawn or extracted yet, and the model does not exist, so no figure comes from an extracted layout or from the model. Each cell gives the worst value at that corner.
+The figures below come from `signoff run signoff/answatt.toml` (the whole run that `make check` makes) on the schematic netlists with junction areas and estimated wire loads, in the CI run (`.ci/run` on a clean clone) of commit cd09e1f. No block is drawn or extracted yet, and the model does not exist, so no figure comes from an extracted layout or from the model. Each cell gives the worst value at that corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
