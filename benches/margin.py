@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from datafile import DataError, locate, read_columns
+from curves import CurveError, read_figures
+from datafile import DataError, locate, read_columns, read_text
 
 MIN_POINTS = 3
+OPERATING_POWER = re.compile(r"^\s*(\w+_op_mw)\s*=", re.M)
 
 
 class MarginError(Exception):
@@ -39,6 +41,32 @@ def parse_argument(argument):
     if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
         raise MarginError(f"{name!r} is not a usable name, give NAME=FILE")
     return name, file_name
+
+
+def parse_window(argument):
+    low, separator, high = argument.partition(":")
+    try:
+        window = float(low), float(high)
+    except ValueError:
+        window = None
+    if not separator or window is None or not 0 < window[0] < window[1]:
+        raise MarginError(f"{argument!r} is not a power window LOW:HIGH in mW")
+    return window
+
+
+# OPERATING POINT
+
+def check_operating_power(text, window):
+    # An AC run about a wrong state (the driver latched on or off) still gives a margin,
+    # so every operating-point power that the deck prints must lie in the window.
+    names = sorted(set(OPERATING_POWER.findall(text)))
+    if not names:
+        raise MarginError("the log prints no operating-point power NAME_op_mw")
+    low, high = window
+    for name, value in read_figures(text, names).items():
+        if not low <= value <= high:
+            raise MarginError(f"{name} = {value:g} mW lies outside {low:g} to {high:g} mW, "
+                              "so the loop was linearised about a wrong state")
 
 
 # MARGIN
@@ -76,12 +104,19 @@ def phase_margin(frequency, gain):
 # COMMAND
 
 def main(arguments, environment):
+    arguments = list(arguments)
+    window = None
+    if len(arguments) >= 2 and arguments[0] == "--window":
+        window = arguments[1]
+        arguments = arguments[2:]
     if not arguments:
-        print("usage: margin.py [NAME=]FILE ...", file=sys.stderr)
+        print("usage: margin.py [--window LOW:HIGH] [NAME=]FILE ...", file=sys.stderr)
         return 2
 
     results = {}
     try:
+        if window is not None:
+            check_operating_power(read_text(locate("run.log", environment)), parse_window(window))
         for argument in arguments:
             name, file_name = parse_argument(argument)
             if name in results:
@@ -92,7 +127,7 @@ def main(arguments, environment):
                 results[name] = phase_margin(frequency, gain)
             except MarginError as error:
                 raise MarginError(f"{path.name}: {error}") from None
-    except (MarginError, DataError) as error:
+    except (MarginError, CurveError, DataError) as error:
         print(f"margin.py: {error}", file=sys.stderr)
         return 1
 

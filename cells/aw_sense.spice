@@ -29,17 +29,18 @@ xmb1 fb1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps
 xmb2 fb2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * COMPENSATION
-* a small Miller capacitor (0.39 pF), because its current jwC V(HTR) is an error against a sense current
-* of I/100, and 13 kOhm in series to keep its zero in the left half plane
-xcc cz X sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=40
+* a small Miller capacitor (0.51 pF), because its current jwC V(HTR) is an error against a sense current
+* of I/100, and 32 kOhm in series, above 1/gm of the l=4 sink, to keep its zero in the left half plane
+xcc cz X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=100
 
 * SINK AND COPY
-* l=2 for matching (l=4 loads the gate node so much that the loop loses its margin)
-* cascodes of l=1 at NB leave X working down to 0.45 V
-xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
+* At a fixed current the mismatch of a pair falls as 1/l whatever w is, so w=10 l=4 halves the error
+* of w=20 l=2 at the same gate area, which the loop's margin depends on.
+* cascodes of l=1 at NB leave X working down to 0.5 V
+xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 xmsc X NB ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
+xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 xmkc pd NB nk VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 
 * TURNAROUND

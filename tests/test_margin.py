@@ -243,3 +243,65 @@ wrdata loop.txt loop
     assert code == 0
     assert values["ugf_loop_mhz"] == pytest.approx(unity / 1e6, rel=0.005)
     assert values["pm_deg"] == pytest.approx(phase_margin, abs=0.5)
+
+
+# OPERATING-POINT WINDOW
+
+def window_case(directory, log):
+    frequency = frequencies()
+    write(directory / "loop.txt", frequency, two_pole(frequency, 1000, 1e3, 2e6))
+    (directory / "run.log").write_text(log)
+
+
+def test_window_passes_a_regulating_point(tmp_path, capsys):
+    window_case(tmp_path, "p_op_mw = 1.00123e+00\nbias_mv = 126.4\n")
+
+    code, values = figures(capsys, tmp_path, "--window", "0.8696:1.1765", "loop.txt")
+
+    assert code == 0
+    assert values["pm_deg"] == pytest.approx(two_pole_answer(1000, 1e3, 2e6)[1], abs=0.5)
+
+
+@pytest.mark.parametrize("log", [
+    "p_op_mw = 2.0024e+00\n",
+    "p_op_mw = 5.0e-01\n",
+    "p_op_mw = 1.0\np2_op_mw = 9.9\n",
+    "p_op_mw = 9.9\np2_op_mw = 1.0\n",
+])
+def test_window_rejects_a_wrong_state(tmp_path, capsys, log):
+    window_case(tmp_path, log)
+
+    code, values = figures(capsys, tmp_path, "--window", "0.8696:1.1765", "loop.txt")
+
+    assert code == 1
+    assert values == {}
+
+
+@pytest.mark.parametrize("log", ["bias_mv = 126.4\n", "p_op_mw = nan\n", "p_op_mw = 1.0\np_op_mw = 1.0\n"])
+def test_window_rejects_a_missing_or_garbled_power(tmp_path, capsys, log):
+    window_case(tmp_path, log)
+
+    code, values = figures(capsys, tmp_path, "--window", "0.8696:1.1765", "loop.txt")
+
+    assert code == 1
+    assert values == {}
+
+
+def test_window_needs_the_log(tmp_path, capsys):
+    frequency = frequencies()
+    write(tmp_path / "loop.txt", frequency, two_pole(frequency, 1000, 1e3, 2e6))
+
+    code, values = figures(capsys, tmp_path, "--window", "0.8696:1.1765", "loop.txt")
+
+    assert code == 1
+    assert values == {}
+
+
+@pytest.mark.parametrize("window", ["1.1765:0.8696", "0.8696", "low:high", "0:1"])
+def test_window_must_be_an_interval(tmp_path, capsys, window):
+    window_case(tmp_path, "p_op_mw = 1.0\n")
+
+    code, values = figures(capsys, tmp_path, "--window", window, "loop.txt")
+
+    assert code == 1
+    assert values == {}

@@ -12,4 +12,9 @@ ngspice's operating point failed its gmin and source stepping and fell back to a
 - The loops bench drives a second driver and a second pair of conveyors from the same GATE, with ripple in series with the second heater, so the conveyors' loops are measured without the power loop.
 
 ## Limits of the fix
-The operating point that optran leaves is the last point of its own transient, and it is not a settled DC solution. In a run with 0 V meters around aw_ccii, the capacitor and gate currents at X still summed to about 1 uA at that point, against 11 uA in the branch, while a normal transient of the same circuit settled fully. The AC benches therefore linearise about a point that is close to, not exactly at, the working point. Power at that point matches the transient's to 0.01% at tt. Block currents under mismatch must come from transients, as the seed runs in the mismatch note do.
+The operating point that optran leaves is the last point of its own transient, and it is not a settled DC solution. In a run with 0 V meters around aw_ccii, the capacitor and gate currents at X still summed to about 1 uA at that point, against 11 uA in the branch, while a normal transient of the same circuit settled fully.
+
+## Plain operating point with a power window
+Later the optran transient of the loops bench stalled at slow (no progress after 17 minutes) once the sense conveyor's sink was resized, while a plain transient of the same deck ran in 10 s. With the loop closed through the injection sources, a plain DC operating point converges at tt, slow and fast. The loop and loops benches therefore use a plain op, which is a settled DC point.
+
+A failed op still falls back to a transient silently, and a wrong state would still give a margin. margin.py therefore reads every operating-point power that the deck prints (p_op_mw, p2_op_mw) and fails the bench when one lies outside the function row's window of 0.8696 to 1.1765 mW. At tt the loops bench reads 0.985 mW at its DC point against 1.001 mW at the end of the function bench's transient.
