@@ -78,7 +78,7 @@ xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=
 * from the stack top to VDD at 2.7 V, ss, 0 C between the copy and its cascode. The drop grows with the
 * bias current, so at the fast corner the cascodes leave saturation below about 3 V.
 xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24 as=24 pd=81.2 ps=81.2
-xrcb pdio pcas VSS sky130_fd_pr__res_high_po w=1 l=380
+xrcb pdio pcas VSS sky130_fd_pr__res_high_po_0p69 l=245.2
 xmcbs pcas NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xcref ref pcas refc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
@@ -93,7 +93,7 @@ xctwice gm ncas gmc VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161
 * DELAY MATCH
 * IOUT is the difference of 2 I1 and IG, which triples any phase gap between them, so the IG copy
 * gets a 7 MHz RC on its gates to match the pole that the 2 I1 path meets at sq
-xrgmd gm gmd VSS sky130_fd_pr__res_high_po w=1 l=150
+xrgmd gm gmd VSS sky130_fd_pr__res_high_po_0p69 l=96.8
 xcgmd VDD gmd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ISOLATED WELLS
@@ -106,35 +106,5 @@ xcgmd VDD gmd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * estimate of its capacitance to the substrate.
 xmdnw dnw dnw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmdnws dnw PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-cwm2 left dnw 182f
-cwm3 right dnw 182f
-cwmc mid dnw 158f
-cwma sq dnw 158f
-cdnw dnw VSS 400f
 
-* WIRE ESTIMATES
-cw1 IX VSS 30f
-cw2 IY VSS 30f
-cw3 IU VSS 30f
-cw4 IOUT VSS 30f
-cw5 px VSS 20f
-cw6 py VSS 20f
-cw7 pu VSS 30f
-cw8 top VSS 20f
-cw9 left VSS 15f
-cw10 right VSS 15f
-cw11 gm VSS 25f
-cw12 mid VSS 10f
-cw13 ref VSS 10f
-cw14 sq VSS 20f
-cw15 gmd VSS 10f
-cw16 pdio VSS 10f
-cw17 pcas VSS 30f
-cw18 ncas VSS 10f
-cw19 topc VSS 5f
-cw20 refc VSS 5f
-cw21 sqc VSS 5f
-cw22 ogc VSS 5f
-cw23 ouc VSS 5f
-cw24 gmc VSS 5f
 .ends aw_tlcore
