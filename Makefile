@@ -1,15 +1,27 @@
 PYTHON ?= python3
 CONFIG = signoff/answatt.toml
+LAYOUT_CONFIG = signoff/aw_tlcore.toml
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test signoff demo
+.PHONY: check test layout signoff demo
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the drawn core, from its Magic script
+# Magic exits with 0 after an error in a script, so the GDS is removed first and the log searched.
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/aw_tlcore.gds
+	$(MAGIC) layout/aw_tlcore.tcl < /dev/null > build/aw_tlcore_layout.log 2>&1
+	@if grep -q '^Error' build/aw_tlcore_layout.log || [ ! -s build/gds/aw_tlcore.gds ]; then \
+	  tail -n 20 build/aw_tlcore_layout.log; echo "layout: no GDS from layout/aw_tlcore.tcl" >&2; exit 1; fi
+
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 # power at 0.5, 1 and 1.5 kOhm from the whole circuit at typical
 demo:

@@ -101,10 +101,8 @@ xcgmd VDD gmd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * diode on a PB unit (about 1.6 V, 0.3 V above the highest well at 2.7 V, ss, 0 C), not at VDD, because
 * a well junction to VDD couples supply ripple into the loop nodes (86 nA/V at 100 kHz for 137 fF).
 * The kit's pw2dn diode is not placed, because its series resistance scales to picohms and stalls
-* ngspice's operating point. Each well gets that diode's capacitance at 0.5 V reverse bias instead
-* (0.31 fF/um^2 and 0.32 fF/um on the device area plus 1.5 um of margin), and the deep n-well an
-* estimate of its capacitance to the substrate.
+* ngspice's operating point. The extracted layout carries each well's capacitance to the deep n-well,
+* and the deep n-well's to the substrate, in its place.
 xmdnw dnw dnw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmdnws dnw PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-
 .ends aw_tlcore
