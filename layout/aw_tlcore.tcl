@@ -78,14 +78,13 @@ set ports {VDD VSS IX IY IU IOUT PB NB}
 set track 1.0
 set bus_width 0.5
 set stub_width 0.3
-set trunk_pitch 1.3
+set trunk_pitch 1.1
 set trunk_width 0.6
 set unit_gap 1.8
 set channel_margin 0.8
 set ring_margin 1.2
 set island_gap 3.0
 set dnw_margin 2.5
-set array_gap 0.0
 set field_gap 2.0
 set well_gap 6.0
 
@@ -413,47 +412,10 @@ cellname rename (UNNAMED) aw_tlcore
 load aw_tlcore
 snap internal
 
-# columns of arrays, bottom up, on either side of the trunks
-set nets_left {}
-set nets_right {}
-set y_left 0.0
-set y_right 0.0
-set width_left 0.0
-foreach {name spec lines} $arrays {
-    if {[dict get $spec column] ne "left"} { continue }
-    lassign [draw_array $name $spec $lines 0.0 $y_left] ax0 ay0 ax1 ay1
-    set y_left [expr {$ay1 + $array_gap}]
-    set width_left [expr {max($width_left, $ax1)}]
-}
-
-# capacitor over the left column, its plates brought out on metal2
+# nets of each column, for its field of trunks
 lassign $capacitor cname cw cl ctop cbottom
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cname w $cw l $cl
-select cell $cname
-set b [box values]
-set chw [expr {([lindex $b 2] - [lindex $b 0]) * 0.005 / 2.0}]
-set chh [expr {([lindex $b 3] - [lindex $b 1]) * 0.005 / 2.0}]
-set ccx [expr {$width_left - $chw - 4.0}]
-set ccy [expr {$y_left + $chh + 2.0}]
-move to [grid [expr {$ccx - $chw}]]um [grid [expr {$ccy - $chh}]]um
-# bottom plate: metal3 out to the right, a via2 to its track
-rect metal3 [expr {$ccx + $chw - 0.5}] [expr {$ccy - 1.0}] [expr {$ccx + $chw + 2.0}] [expr {$ccy + 1.0}]
-square via2 [expr {$ccx + $chw + 1.2}] $ccy 0.4
-rect metal2 [expr {$ccx + $chw + 0.8}] [expr {$ccy - 0.25}] [expr {$ccx + $chw + 1.6}] [expr {$ccy + 0.25}]
-lappend tracks [list $cbottom $ccy [expr {$ccx + $chw + 1.2}] left]
-# top plate: metal4 up over the cell, down to metal2 above it
-set tx [expr {$ccx - $chw + 3.0}]
-set ty [expr {$ccy + $chh + 2.0}]
-rect metal4 [expr {$tx - 0.8}] [expr {$ccy}] [expr {$tx + 0.8}] [expr {$ty + 0.8}]
-square via3 $tx $ty 0.5
-rect metal3 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
-square via2 $tx $ty 0.4
-lappend tracks [list $ctop $ty $tx left]
-set y_left [expr {$ty + 2.0}]
-
-# trunk fields: the left column's, then the right column's
-lappend nets_left $ctop $cbottom
+set nets_left {}
+set nets_right [list $ctop $cbottom]
 foreach {name spec lines} $arrays {
     set column [dict get $spec column]
     lappend nets_$column VSS VDD dnw
@@ -463,6 +425,27 @@ foreach {name spec lines} $arrays {
 }
 set nets_left [lsort -unique $nets_left]
 set nets_right [lsort -unique $nets_right]
+
+# columns of arrays, bottom up, on either side of the trunks
+# Arrays in like wells abut, so that their rings' thick-oxide markers merge.
+proc draw_column {column x0} {
+    global arrays well_gap
+    set y 0.0
+    set x1 $x0
+    set last ""
+    foreach {name spec lines} $arrays {
+        if {[dict get $spec column] ne $column} { continue }
+        set well [dict get $spec well]
+        if {$last ne "" && $well ne $last} { set y [expr {$y + $well_gap}] }
+        lassign [draw_array $name $spec $lines $x0 $y] ax0 ay0 ax1 ay1
+        set y $ay1
+        set x1 [expr {max($x1, $ax1)}]
+        set last $well
+    }
+    return [list $x1 $y]
+}
+
+lassign [draw_column left 0.0] width_left y_left
 set x [expr {$width_left + $field_gap}]
 foreach net $nets_left {
     dict set trunk_left $net $x
@@ -474,13 +457,32 @@ foreach net $nets_right {
     set x [expr {$x + $trunk_pitch}]
 }
 set right_x0 [expr {$x + $field_gap}]
+lassign [draw_column right $right_x0] width_right y_right
 
-foreach {name spec lines} $arrays {
-    if {[dict get $spec column] ne "right"} { continue }
-    if {[dict get $spec well] eq "isolated"} { set y_right [expr {$y_right + $well_gap}] }
-    lassign [draw_array $name $spec $lines $right_x0 $y_right] ax0 ay0 ax1 ay1
-    set y_right [expr {$ay1 + $array_gap}]
-}
+# capacitor over the right column, its plates brought out on metal2
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cname w $cw l $cl
+select cell $cname
+set b [box values]
+set chw [expr {([lindex $b 2] - [lindex $b 0]) * 0.005 / 2.0}]
+set chh [expr {([lindex $b 3] - [lindex $b 1]) * 0.005 / 2.0}]
+set ccx [expr {$right_x0 + $chw + 4.0}]
+set ccy [expr {$y_right + $chh + 2.0}]
+move to [grid [expr {$ccx - $chw}]]um [grid [expr {$ccy - $chh}]]um
+
+# bottom plate: metal3 out to the left, a via2 to its track
+rect metal3 [expr {$ccx - $chw - 2.0}] [expr {$ccy - 1.0}] [expr {$ccx - $chw + 0.5}] [expr {$ccy + 1.0}]
+square via2 [expr {$ccx - $chw - 1.2}] $ccy 0.4
+lappend tracks [list $cbottom $ccy [expr {$ccx - $chw - 1.2}] right]
+
+# top plate: metal4 up out of the cell, down to metal2 above it
+set tx [expr {$ccx - $chw + 3.0}]
+set ty [expr {$ccy + $chh + 2.0}]
+rect metal4 [expr {$tx - 0.8}] $ccy [expr {$tx + 0.8}] [expr {$ty + 0.8}]
+square via3 $tx $ty 0.5
+rect metal3 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
+square via2 $tx $ty 0.4
+lappend tracks [list $ctop $ty $tx right]
 
 # tracks to their trunks
 set reach {}
