@@ -7,7 +7,7 @@
 # A resistor line reads name w l - units end1 - end2 body, its units in series.
 # Arrays of kind centroid place half the units of every device in the lower rows and
 # their point reflection in the upper rows, so each device's units share the array's
-# centre. Rows of kind row take their units in order.
+# centre. Arrays of kind row take their units in order.
 set arrays {
     inputs {type nmos well substrate kind centroid rows 2 column left} {
         xmxin    20 8 1 2  IX   IX    VSS VSS
@@ -237,10 +237,10 @@ proc channel_nets {grid i ring} {
     return [lsort -unique $nets]
 }
 
-# metal2 tracks that still need a trunk: {net y x} for each, x the end away from the trunks
+# metal2 tracks that still need a trunk, as {net y x column}, x being the end away from the trunks
 set tracks {}
 
-proc draw_array {name spec lines x0 y0} {
+proc draw_array {spec lines x0 y0} {
     global track bus_width stub_width unit_gap channel_margin ring_margin island_gap dnw_margin tracks
     set type [dict get $spec type]
     set well [dict get $spec well]
@@ -254,7 +254,6 @@ proc draw_array {name spec lines x0 y0} {
         }]
     }
     set ring [dict get {substrate VSS nwell VDD isolated dnw} $well]
-    if {$well eq "nwell"} { set ring VDD }
 
     # unit pitch and row height from the largest unit
     set width 0
@@ -299,8 +298,6 @@ proc draw_array {name spec lines x0 y0} {
     }
     set x1 [expr {$x0 + 2 * $inset + $columns * $pitch}]
     set y1 [expr {$y + $inset}]
-    # trunks lie to the right of the left column and to the left of the right column
-    set field_x [expr {$side eq "left" ? $x1 : $x0}]
 
     # units and their stubs
     for {set r 0} {$r < $rows} {incr r} {
@@ -410,7 +407,6 @@ proc draw_array {name spec lines x0 y0} {
 # DRAWING
 cellname rename (UNNAMED) aw_tlcore
 load aw_tlcore
-snap internal
 
 # nets of each column, for its field of trunks
 lassign $capacitor cname cw cl ctop cbottom
@@ -437,7 +433,7 @@ proc draw_column {column x0} {
         if {[dict get $spec column] ne $column} { continue }
         set well [dict get $spec well]
         if {$last ne "" && $well ne $last} { set y [expr {$y + $well_gap}] }
-        lassign [draw_array $name $spec $lines $x0 $y] ax0 ay0 ax1 ay1
+        lassign [draw_array $spec $lines $x0 $y] ax0 ay0 ax1 ay1
         set y $ay1
         set x1 [expr {max($x1, $ax1)}]
         set last $well
