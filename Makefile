@@ -2,16 +2,28 @@ PYTHON ?= python3
 CONFIG = signoff/answatt.toml
 CROSSINGS = crossings/answatt.toml
 CROSSING_CORNERS = slow_cold,fast_hot_low_vdd,ss_res_low,ff_res_high
+LAYOUT_CONFIG = signoff/aw_tlcore.toml
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test signoff demo crossings
+.PHONY: check test layout signoff demo crossings
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the drawn core, from its Magic script
+# Magic exits with 0 after an error in a script, so the GDS is removed first and the log searched.
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/aw_tlcore.gds
+	$(MAGIC) layout/aw_tlcore.tcl < /dev/null > build/aw_tlcore_layout.log 2>&1
+	@if grep -q '^Error' build/aw_tlcore_layout.log || [ ! -s build/gds/aw_tlcore.gds ]; then \
+	  tail -n 20 build/aw_tlcore_layout.log; echo "layout: no GDS from layout/aw_tlcore.tcl" >&2; exit 1; fi
+
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 # power at 0.5, 1 and 1.5 kOhm from the whole circuit at typical
 demo:
@@ -21,7 +33,7 @@ demo:
 # Both runs go ahead when a row is missed, and the target then fails. The substrate bench runs on the
 # schematic because it probes devices by their instance names.
 crossings: SHELL = /bin/bash
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
