@@ -23,7 +23,7 @@ xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
-xcore vdd 0 ix iy iu sum pb nb aw_tlcore
+xcore vdd 0 ix iy iu sum pb aw_tlcore
 rheater htr 0 1k
 cheater htr 0 10p
 

@@ -18,5 +18,5 @@ xccii VDD VSS HTR RREF IY PB NB PC NC aw_ccii
 xrref RREF VSS VDD T0 T1 T2 T3 T4 T5 aw_rref
 
 * MULTIPLIER AND DIVIDER
-xcore VDD VSS IX IY IU SUM PB NB aw_tlcore
+xcore VDD VSS IX IY IU SUM PB aw_tlcore
 .ends answatt

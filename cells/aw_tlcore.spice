@@ -1,31 +1,34 @@
 * Strong-inversion translinear multiplier/divider
 
-.subckt aw_tlcore VDD VSS IX IY IU IOUT PB NB
+.subckt aw_tlcore VDD VSS IX IY IU IOUT PB
 
 * INPUT DIODES
 * two w=20 l=8 halves a side, 320 um^2 for matching
+* The IU path is static, since the power loop does not pass through it, so its devices carry four times
+* the area at the same W/L to cut their share of the spread without slowing the loop.
 xmxina IX IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxinb IX IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmyina IY IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmyinb IY IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmuina IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmuinb IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmuina IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmuinb IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * TURNAROUNDS
 * each input copied once into a PMOS diode of two w=40 l=8 units (Vov near 0.25 V), long because
 * PMOS mismatch, doubled by the mean and again by the square, dominates the core's error
+* (w=80 l=16 on the static IU path)
 xmxcopya px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxcopyb px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopya py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopyb py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmucopya pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
-xmucopyb pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
+xmucopya pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmucopyb pu IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpxa px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpxb px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpya py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpyb py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
+xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
 
 * GEOMETRIC MEAN
 * w=40 l=8 (320 um^2, Vov 0.23 V at 10.75 uA) for every loop device
@@ -55,7 +58,7 @@ xmgmb gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.
 * mc over md sets V(ref) = 2 Vgs(IB) with IB = IU/2
 xmd mid mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmc ref ref mid mid sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
 * ma and mb close the loop, IG injected at sq makes I1 - I2 = IG
 xma VDD ref sq sq sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmb sq sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
@@ -68,18 +71,17 @@ xmouta IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd
 xmoutb IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutga ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmoutgb ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
+xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
 
 * CASCODES
 * Every PMOS copy whose drain voltage does not follow VDD is cascoded, and so is the 2 Im copy, because
-* the mean and the square each double a copy's error. A replica unit over 124 kOhm sets the PMOS cascode
-* gates one NB unit's drop (0.45 V at slow, 0.65 V at tt) below a unit's gate, which splits the 0.64 V
-* from the stack top to VDD at 2.7 V, ss, 0 C between the copy and its cascode. The drop grows with the
-* bias current, so at the fast corner the cascodes leave saturation below about 3 V.
-xmcb pdio pdio VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24 as=24 pd=81.2 ps=81.2
-xrcb pdio pcas VSS sky130_fd_pr__res_high_po_0p69 l=245.2
-xmcbs pcas NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* the mean and the square each double a copy's error. The PMOS cascode gates sit on a diode of an eighth
+* of a unit's W/L fed by a copy of IU/2, so the gate tracks the core's own current over the corners and
+* VCTRL rather than the bias units'. A third of a unit's W/L left the copies at 0.26 V, the edge of
+* saturation, because the cascode's body effect takes back most of the extra drop; an eighth leaves 0.5 V.
+xmcbs pcas IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
+xmcb pcas pcas VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=3.0 as=3.0 pd=11.2 ps=11.2
 xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xcref ref pcas refc VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 xcinj sq pcas sqc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2

@@ -12,11 +12,14 @@ set arrays {
     inputs {type nmos well substrate kind centroid rows 2 column left} {
         xmxin    20 8 1 2  IX   IX    VSS VSS
         xmyin    20 8 1 2  IY   IY    VSS VSS
-        xmuin    20 8 1 2  IU   IU    VSS VSS
         xmxcopy  20 8 1 2  px   IX    VSS VSS
         xmycopy  20 8 1 2  py   IY    VSS VSS
-        xmucopy  20 8 1 2  pu   IU    VSS VSS
         xmleft   20 8 1 2  left IY    VSS VSS
+    }
+    unit_inputs {type nmos well substrate kind centroid rows 2 column left} {
+        xmuin    20 16 1 4  IU   IU    VSS VSS
+        xmucopy  20 16 1 4  pu   IU    VSS VSS
+        xmcbs    20 16 1 2  pcas IU    VSS VSS
     }
     loop {type nmos well substrate kind centroid rows 2 column left} {
         xm1      20 8 1 2  top   left  VSS VSS
@@ -30,27 +33,26 @@ set arrays {
     }
     nbias {type nmos well substrate kind row rows 1 column left} {
         xctwice  20 1 1 4  gm   ncas gmc VSS
-        xmcbs    4  4 1 1  pcas NB   VSS VSS
         xmnb     1  5 1 1  ncas ncas VSS VSS
         xmdnw    1  5 1 1  dnw  dnw  VSS VSS
     }
     resistors {type res well substrate kind row rows 1 column left} {
         xrgmd    0.69 48.4  - 2  gm   -  gmd  VSS
-        xrcb     0.69 49.04 - 5  pdio -  pcas VSS
     }
     mirrors {type pmos well nwell kind centroid rows 4 column right} {
         xmpx     20 8 1 4  px   px   VDD VDD
         xmpy     20 8 1 4  py   py   VDD VDD
-        xmpu     20 8 1 4  pu   pu   VDD VDD
         xmtop    20 8 1 4  topc px   VDD VDD
         xmhalfx  20 8 1 2  gm   px   VDD VDD
         xmhalfy  20 8 1 2  gm   py   VDD VDD
         xmgm     20 8 1 4  gm   gm   VDD VDD
-        xmref    20 8 1 2  refc pu   VDD VDD
         xminject 20 8 1 4  sqc  gm   VDD VDD
         xmoutg   20 8 1 4  ogc  gmd  VDD VDD
-        xmoutu   20 8 1 4  ouc  pu   VDD VDD
-        xmcb     20 8 1 2  pdio pdio VDD VDD
+    }
+    unit_mirrors {type pmos well nwell kind centroid rows 2 column right} {
+        xmpu     20 16 1 8  pu   pu   VDD VDD
+        xmref    20 16 1 4  refc pu   VDD VDD
+        xmoutu   20 16 1 8  ouc  pu   VDD VDD
     }
     cascodes {type pmos well nwell kind row rows 1 column right} {
         xctop    20 1 1 2  top  pcas topc VDD
@@ -60,6 +62,7 @@ set arrays {
         xcoutu   20 1 1 2  IOUT pcas ouc  VDD
         xmnbs    4  2 1 1  ncas PB   VDD  VDD
         xmdnws   4  2 1 1  dnw  PB   VDD  VDD
+        xmcb     5  8 1 1  pcas pcas VDD  VDD
     }
     upper {type nmos well isolated kind centroid rows 2 column right} {
         xm2      20 8 1 2     VDD top left  left
@@ -72,7 +75,7 @@ set arrays {
 # MiM capacitor: name w l top bottom
 set capacitor {xcgmd 15 15 VDD gmd}
 
-set ports {VDD VSS IX IY IU IOUT PB NB}
+set ports {VDD VSS IX IY IU IOUT PB}
 
 # RULES AND PITCHES (um)
 set track 1.0
