@@ -6,8 +6,9 @@
 * PMOS pair in its own n-well, since VCTRL goes down to 0.3 V
 xmt tail PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * the pair's Vsg minus the follower's Vgs is all the drain headroom of xm2, so the pair runs at W/L 2 and the follower wide
-xm1 diode VCTRL tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
-xm2 out src tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* (l=8 for a quarter of the offset, since the pair's offset moves IU and Ictrl together)
+xm1 diode VCTRL tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xm2 out src tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 * long loads for gain
 xm3 diode diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 xm4 out diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
@@ -26,27 +27,29 @@ xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=169.5
 
 * MIRROR INPUT
 * four units of 2.69 uA, gates taken below the cascodes
-xmi1 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmi2 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmi3 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmi4 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+* w=20 l=8 units, four times the area of w=10 l=4 at the same Vov, since the mirror's mismatch
+* sets the ratio of Ictrl to IU and the path is static
+xmi1 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmi2 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmi3 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmi4 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 xmic1 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic2 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic3 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic4 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * UNIT OUTPUT
-xmu1 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmu2 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmu3 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmu4 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+xmu1 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmu2 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmu3 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmu4 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 xmuc1 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc2 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc3 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc4 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * CONTROL OUTPUT
-xmc nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+xmc nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * SOFT START
