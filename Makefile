@@ -5,7 +5,7 @@ CROSSING_CORNERS = slow_cold,fast_hot_low_vdd,ss_res_low,ff_res_high
 LAYOUT_CONFIG = signoff/aw_tlcore.toml
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout signoff demo crossings
+.PHONY: check test layout signoff demo crossings mismatch
 
 check: test layout signoff
 
@@ -43,3 +43,13 @@ crossings: layout
 	signoff sim $(CROSSINGS) substrate --corner fast --schematic -j 2 \
 	  --out build/crossings/substrate 2>&1 | tee build/crossings/substrate.log; (( PIPESTATUS[0] )) && status=1; \
 	exit $$status
+
+# SPREAD BEFORE TRIM
+# 100 seeds at tt, outside CI. A seed outside the trim's reach fails the trim row, so the summary is
+# made whatever the sign-off tool's exit, and fails on its own when the values are missing.
+mismatch: layout
+	rm -rf build/mismatch
+	-signoff sim $(CONFIG) trim --corner tt --samples 100 -j 4 --out build/mismatch > build/mismatch.log 2>&1
+	mv build/mismatch.log build/mismatch/sim.log
+	git describe --always --dirty > build/mismatch/commit
+	$(PYTHON) benches/spread.py build/mismatch/spec/values.csv | tee build/mismatch/spread.txt

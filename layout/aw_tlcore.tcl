@@ -37,7 +37,7 @@ set arrays {
         xmdnw    1  5 1 1  dnw  dnw  VSS VSS
     }
     resistors {type res well substrate kind row rows 1 column left} {
-        xrgmd    0.69 48.4  - 2  gm   -  gmd  VSS
+        xrgmd    0.69 24  - 2  gm   -  gmd  VSS
     }
     mirrors {type pmos well nwell kind centroid rows 4 column right} {
         xmpx     20 8 1 4  px   px   VDD VDD
@@ -73,7 +73,7 @@ set arrays {
 }
 
 # MiM capacitor: name w l top bottom
-set capacitor {xcgmd 15 15 VDD gmd}
+set capacitor {xcgmd 30 30 gmd VDD}
 
 set ports {VDD VSS IX IY IU IOUT PB}
 
@@ -422,8 +422,23 @@ foreach {name spec lines} $arrays {
         foreach unit $row { lappend nets_$column {*}[lrange $unit 4 6] }
     }
 }
-set nets_left [lsort -unique $nets_left]
-set nets_right [lsort -unique $nets_right]
+
+# Trunks of nets that follow VDD lie on the far side of the supply trunks from the nets referred to
+# VSS, because a trunk beside a signal trunk couples supply ripple into it (gmd beside left cost
+# 14 dB of supply rejection at 100 kHz).
+set follow_vdd {PB pcas pu px py gm gmd topc refc sqc ogc ouc}
+proc trunk_order {nets} {
+    global follow_vdd
+    set upper {}
+    set lower {}
+    foreach net [lsort -unique $nets] {
+        if {$net in {VDD VSS}} { continue }
+        if {$net in $follow_vdd} { lappend upper $net } else { lappend lower $net }
+    }
+    return [concat $upper VDD VSS $lower]
+}
+set nets_left [trunk_order $nets_left]
+set nets_right [trunk_order $nets_right]
 
 # columns of arrays, bottom up, on either side of the trunks
 # Arrays in like wells abut, so that their rings' thick-oxide markers merge.

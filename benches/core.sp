@@ -1,0 +1,62 @@
+Answatt translinear core alone at the input currents of 0.5, 1 and 1.5 kOhm
+.include cells/aw_bias.spice
+.include cells/aw_ea.spice
+
+* SUPPLY
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+
+* INPUT CURRENTS
+* IX = I/100 and IY = V/86.6 kOhm at 1 mW, IU = 0.600 V / 55.8 kOhm. Each source has the 20 MOhm
+* output resistance of a cascoded copy.
+.param iu = 10.753u
+iix vdd ix dc 10.0u
+rix vdd ix 20meg
+iiy vdd iy dc 11.547u
+riy vdd iy 20meg
+iiu vdd iu dc {iu}
+riu vdd iu 20meg
+
+* CORE
+xbias vdd 0 pb nb pc nc aw_bias
+xcore vdd 0 ix iy iu iout pb aw_tlcore
+vout sum iout 0
+
+* LOAD
+* The error amplifier's input stage holds SUM as in the whole circuit, with the control current
+* IU/4 sourced into it and its output into the driver's gate capacitance.
+iictrl vdd sum dc {iu / 4}
+rictrl vdd sum 20meg
+xea vdd 0 sum htr gate pb nb aw_ea
+vheater htr 0 1.0
+cgate gate vdd 3p
+
+.control
+set num_threads=1
+* Vectors made with let live in their own plot, so each point's ratio is kept as a variable.
+op
+let bias_mv = v(xbias.src) * 1e3
+let ratio = i(vout) / (10.0u * 11.547u / (4 * 10.753u))
+set bias_mv = "$&bias_mv"
+set ratio_1000 = "$&ratio"
+
+alter iix dc = 14.142u
+alter iiy dc = 8.165u
+op
+let ratio = i(vout) / (14.142u * 8.165u / (4 * 10.753u))
+set ratio_500 = "$&ratio"
+
+alter iix dc = 8.165u
+alter iiy dc = 14.142u
+op
+let ratio = i(vout) / (8.165u * 14.142u / (4 * 10.753u))
+set ratio_1500 = "$&ratio"
+
+let bias_mv = $bias_mv
+let ratio_1000 = $ratio_1000
+let low_pct = ($ratio_500 / $ratio_1000 - 1) * 100
+let high_pct = ($ratio_1500 / $ratio_1000 - 1) * 100
+let err_pct = max(abs(low_pct), abs(high_pct))
+print bias_mv ratio_1000 low_pct high_pct err_pct
+.endc
+.end
