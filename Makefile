@@ -26,19 +26,20 @@ signoff:
 	signoff run $(LAYOUT_CONFIG)
 
 # power at 0.5, 1 and 1.5 kOhm from the whole circuit at typical
-demo:
+demo: layout
 	signoff sim $(CONFIG) loadcurve --corner tt | tr ',:' '\n\n' | grep -E '^ *p_r(500|1000|1500)_mw'
 
 # CROSSINGS
-# Both runs go ahead when a row is missed, and the target then fails. The substrate bench runs on the
-# schematic because it probes devices by their instance names.
+# Both runs go ahead when a row is missed, and the target then fails. The trim rows are mismatch rows,
+# which --samples 0 leaves out, so the drift bench stands in for the trim search on a nominal part.
+# The substrate bench runs on the schematic because it probes devices by their instance names.
 crossings: SHELL = /bin/bash
 crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
 	status=0; \
-	signoff sim $(CROSSINGS) function trim loop loops psrr step --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	signoff sim $(CROSSINGS) function drift loop loops psrr step --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 	  --out build/crossings/benches 2>&1 | tee build/crossings/benches.log; (( PIPESTATUS[0] )) && status=1; \
 	signoff sim $(CROSSINGS) substrate --corner fast --schematic -j 2 \
 	  --out build/crossings/substrate 2>&1 | tee build/crossings/substrate.log; (( PIPESTATUS[0] )) && status=1; \
@@ -48,8 +49,9 @@ crossings: layout
 # 100 seeds at tt, outside CI. A seed outside the trim's reach fails the trim row, so the summary is
 # made whatever the sign-off tool's exit, and fails on its own when the values are missing.
 mismatch: layout
-	rm -rf build/mismatch
+	rm -rf build/mismatch build/mismatch.commit
+	git describe --always --dirty > build/mismatch.commit
 	-signoff sim $(CONFIG) trim --corner tt --samples 100 -j 4 --out build/mismatch > build/mismatch.log 2>&1
 	mv build/mismatch.log build/mismatch/sim.log
-	git describe --always --dirty > build/mismatch/commit
+	mv build/mismatch.commit build/mismatch/commit
 	$(PYTHON) benches/spread.py build/mismatch/spec/values.csv | tee build/mismatch/spread.txt

@@ -107,8 +107,9 @@ xcgmd gmd VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * diode on a PB unit (about 1.6 V, 0.3 V above the highest well at 2.7 V, ss, 0 C), not at VDD, because
 * a well junction to VDD couples supply ripple into the loop nodes (86 nA/V at 100 kHz for 137 fF).
 * The kit's pw2dn diode is not placed, because its series resistance scales to picohms and stalls
-* ngspice's operating point. The extracted layout carries each well's capacitance to the deep n-well,
-* and the deep n-well's to the substrate, in its place.
+* ngspice's operating point. The extracted layout carries each well's capacitance to the deep n-well in
+* its place, as Magic's p-well over deep n-well overlap (0.12 fF/um^2, area alone, 78 to 101 fF a well,
+* about half of the junction's capacitance at 0.5 V), and the deep n-well's to the substrate.
 xmdnw dnw dnw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmdnws dnw PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 .ends aw_tlcore

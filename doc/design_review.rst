@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,68 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The isolated p-wells couple VDD ripple into translinear nodes through their junctions to a deep n-well at VDD, and no netlist carried that junction.
      - Every isolated well carries its junction capacitance (the kit's pw2dn diode stalls ngspice, so its capacitance is placed as a capacitor). The deep n-wells of the core, the V-to-I converter and the error amplifier sit at quiet VSS-referred nodes above their wells. The conveyors' pair wells stay on VDD, where the junction feeds a tail.
      - psrr bench, which read 27.8 dB at tt with the deep n-wells on VDD and 41.7 dB once they moved
+   * - RV1
+     - high
+     - Power before trim had a sigma of 8.3% over the 20 seeds, and the worst seed lay 0.01 points inside the trim's reach.
+     - A per-device sensitivity run ranked every device's share of the spread (see the note on the spread before trim). The static IU path of the core, the V-to-I mirror and op-amp pair carry four times the area at the same W/L, and the sense conveyor's sink and copy went from l=2 to l=4 at the same gate area. The linear estimate fell from 6.7% to 5.6%. The target of 4% is not reached, because the rest lies on the loop's path, where larger devices slow the core's poles.
+     - rows untrimmed and trimmed (20 seeds); ``make mismatch`` (100 seeds); the spread target is open in signoff/pending
+   * - RV2
+     - high
+     - The headroom row missed at slow (3.16 V), with power rising linearly by about 2.4%/V as the supply fell.
+     - The bias mirrors are cascoded (RV4), and the core's cascode gate follows IU (A1). A trace with 0 V meters at every block boundary at slow, 0.5 kOhm, splits the remaining 1.0% from 3.6 to 2.7 V between the error amplifier's input offset current (0.58%), the sense conveyor's copy ratio (0.49%), the V-to-I converter (0.12%) and the core (-0.26%).
+     - headroom bench (row headroom, 2.67 V at slow)
+   * - RV3 / A1
+     - medium
+     - The stack-top feed was cascoded, against DR10, and its cascode gate (one NB bias unit across 124 kOhm) left saturation at fast below about 3 V and at the crossing of ss with res low.
+     - The cascodes stay, because plain copies moved the core alone by 9% from 2.7 to 3.6 V at tt. Their gate is a PMOS diode of an eighth of a unit's W/L fed by a copy of IU/2, so it follows the core's own current. At slow and 2.7 V the copies keep 0.44 V and the cascodes 0.18 to 0.22 V.
+     - headroom bench; psrr bench; ``make crossings``
+   * - RV4 / A2
+     - medium
+     - The bias unit currents moved by 8.5%/V of supply at tt and 28%/V at fast.
+     - aw_bias cascodes both mirrors from PC and NC, with their gate generators at a quarter unit current. Its start-up pulls PB and PC low and lifts NB, and lets go only once NB and NC are both up. Block runs give 0.09 to 0.20%/V at tt, slow and fast.
+     - block runs of aw_bias (note on the bias line sensitivity); rows startup and recovery_start
+   * - RV7
+     - medium
+     - The loop and loops benches linearised about the last point of an optran transient, and a wrong state would still give a margin.
+     - Both benches take a plain operating point, and margin.py fails the bench when an operating-point power lies outside the function row's window.
+     - tests of margin.py; rows phase_margin and inner_loops
+   * - RV8
+     - medium
+     - The core's resistors were res_high_po of w=1 um, a width that the kit's generators do not draw.
+     - The core uses sky130_fd_pr__res_high_po_0p69, which the layout draws and LVS matches.
+     - signoff/aw_tlcore.toml (LVS)
+   * - R3-1
+     - high
+     - A cascoded beta multiplier whose start-up only pulls the PMOS gate low stayed at zero current for 1 ms after a 10 us ramp, at slow and at tt, because the PMOS cascode gate's generator waits for the NMOS side.
+     - The start-up reaches both mirrors and both cascode gate generators (A2).
+     - block start-up runs of aw_bias from every node at 0 V, 10 us and 1 ms ramps, and seven forced states
+   * - R3-2
+     - medium
+     - With a cascode gate diode of a third of a unit's W/L, the reference stack's cascode sat in triode at 2.7 V, ss, 0 C.
+     - The whole circuit showed the same at tt (copies at 0.26 V), so the diode went to an eighth of a unit's W/L (A1). The reference stack sits within 0.05 V of the mean stack, so mc and md keep their size.
+     - headroom bench; the cascode voltages from a transient at slow, recorded in the note on core line sensitivity
+   * - R3-3
+     - medium
+     - Longer bias mirrors at the same W/L only reach 2.7 to 4.2%/V, because a single PMOS copy moves 1.6 to 1.8%/V at every length.
+     - Both bias mirrors are cascoded (A2).
+     - block runs of aw_bias
+   * - R3-4
+     - medium
+     - The cascoded core alone was said to move by about 1%, the whole line sensitivity budget.
+     - The block trace (RV2) gives the core -0.26% from 3.6 to 2.7 V at slow, 0.5 kOhm.
+     - headroom bench
+   * - R3-5
+     - medium
+     - The enlargements of the static paths leave the spread above the 4% target (an estimate of about 5.5%).
+     - Not fixed. The largest remaining shares lie on the loop's path (the squarer's output mirror, the IG copies and the sense unit). Reshaping the output subtraction is the next step.
+     - ``make mismatch``; open in signoff/pending
+   * - R3-6
+     - medium
+     - The sense conveyor's sink and copy lie on the power loop's path, and their lower gm at l=4 moves its poles.
+     - The loops bench showed the conveyor's zero in the right half plane (14 degrees at fast). The zero resistor went from 13 to 32 kOhm and the Miller capacitor from 0.39 to 0.51 pF.
+     - rows inner_loops and phase_margin at every corner
+   * - R3-7
+     - low
+     - The cascoded copies sit at 0.3 to 0.5 V while their diodes sit at 1.3 to 1.5 V, so the copy ratio moves by 1% over VCTRL from 0.30 to 0.85 V.
+     - Not fixed. It bears on the stretch row setpoint_range only.
+     - row setpoint_range (stretch)

@@ -49,7 +49,7 @@ set arrays {
         xminject 20 8 1 4  sqc  gm   VDD VDD
         xmoutg   20 8 1 4  ogc  gmd  VDD VDD
     }
-    unit_mirrors {type pmos well nwell kind centroid rows 2 column right} {
+    unit_mirrors {type pmos well nwell kind centroid rows 4 column right} {
         xmpu     20 16 1 8  pu   pu   VDD VDD
         xmref    20 16 1 4  refc pu   VDD VDD
         xmoutu   20 16 1 8  ouc  pu   VDD VDD

@@ -42,10 +42,18 @@ with N = 100, Rref = 86.6 kOhm at trim code 32, and IU = 4 Ictrl = VCTRL / Rc. V
 | aw_rref | Rref = 72.7 kOhm + code x 433 Ohm, series binary trim with NMOS shorting switches |
 | aw_sense | CCII that holds SNS at V(HTR), sinks the sense current and sources its copy |
 | aw_driver | 100 PMOS units and one sense unit |
-| aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells |
+| aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells, drawn in layout/aw_tlcore.tcl |
 | aw_ea | common-gate current input at SUM, Miller stage referred to VDD, HTR guard and GATE clamp |
 
 The top level cells/answatt.spice only wires these leaves.
+
+## Drawn core
+
+layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
+
+![The drawn core](doc/aw_tlcore_layout.png)
+
+The extraction carries each isolated well's capacitance to the deep n-well as Magic's overlap capacitance, which is about half of the kit's junction capacitance at the wells' bias. The kit's well diode itself is not placed, because it stalls ngspice (see the note on the well diodes and the operating point).
 
 ## Results
 
@@ -79,11 +87,14 @@ The four recovery rows are the project's own, for the start and fault cases of t
 ## Getting started
 
 ```
-make demo     # whole circuit at typical, prints power at 0.5, 1 and 1.5 kOhm
-make check    # pytest, then signoff run signoff/answatt.toml
+make demo        # whole circuit at typical, prints power at 0.5, 1 and 1.5 kOhm
+make check       # pytest, the core's layout, then signoff run on signoff/answatt.toml and signoff/aw_tlcore.toml
+make layout      # the drawn core into build/gds
+make mismatch    # 100 seeds at tt before and after trim, outside CI
+make crossings   # the crossings of the specification's ranges, outside CI
 ```
 
-Both need ngspice and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
+They need ngspice, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
 
 ## Layout of the repository
 
@@ -92,6 +103,8 @@ Both need ngspice and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pyt
 | cells/ | one SPICE subcircuit a block, and the top level |
 | benches/ | ngspice decks for every row, and the scripts that turn their data into figures |
 | trim/ | trim.py, the production trim (binary search from the MSB, then the closer neighbour) |
-| tests/ | pytest cases for trim.py and the figure scripts |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
+| layout/ | the Magic script that draws aw_tlcore |
+| crossings/ | the configuration of the crossing runs and the substrate-current bench |
+| tests/ | pytest cases for trim.py and the figure scripts, and the planted faults |
+| signoff/ | the sign-off configurations of the whole circuit and the drawn core, the locked limits and corners, and the pending list |
 | doc/ | the design review table and the notes on design failures |

@@ -21,3 +21,44 @@ A pair of PMOS devices of w=20 l=4 at 5 uA, run alone, mismatched by about 1.5% 
 - The sink and copy of aw_sense are w=20 l=2, which brought the sense spread to 2.8%. A length of 4 halved it but cost the conveyor its margin (see the note on its Miller current).
 
 The CI run now gives -12.4% to +17.59% before trim and at most 0.25% after trim. The largest seed lies 0.01% inside the limit, so this row has no margin yet.
+
+## Sensitivity of each device
+The kit models mismatch as a threshold shift alone, with 8.2 mV um for the g5v0d10v5 NMOS and 12 mV um for the PMOS, divided by the square root of the gate area. A threshold shift is a voltage in series with the gate, so we ran the whole circuit at tt once per transistor with 2 mV in series with its gate (a 60 us transient at 1 kOhm, code 32), and multiplied each power change by that device's sigma. The root sum of squares is a linear estimate of the spread before trim. These runs are not part of the project's benches.
+
+On the circuit of the CI run above the estimate was 6.7%. The largest shares were these.
+
+| Device | Role | Share |
+|---|---|---|
+| aw_tlcore xmb | squarer diode at sq, copied twice into IOUT | 1.8% |
+| aw_tlcore xminjecta, xminjectb | IG injected into the squarer | 1.6% each |
+| aw_driver xms | sense unit | 1.6% |
+| aw_vtoi xmc | Ictrl output unit | 1.5% |
+| aw_sense xms, xmk | sink and copy of the sense current | 1.5% each |
+| aw_tlcore xmref | squarer reference feed from pu | 1.5% |
+| aw_tlcore xmouta, xmoutb | 2 I1 output copies | 1.2% each |
+| aw_tlcore xmoutua, xmoutub | IU output copies | 1.1% each |
+| aw_tlcore xmoutga, xmoutgb | IG output copies | 1.0% each |
+
+By block the core gave 5.1%, aw_vtoi 2.7%, aw_sense 2.4%, the sense unit 1.6%, aw_ccii 1.2% and aw_ea 0.9%. IOUT = 2 I1 - IG - IU is a difference of 24 uA and 21.5 uA, so a copy error on that path reaches power four to nine times over.
+
+## Enlargements
+The loop passes through IX, IY, the geometric mean, IG and the squarer, so larger gates there move the core's poles, which already sit at 4 to 10 MHz below a crossover near 0.8 MHz. The devices that only carry IU and Ictrl are static, and we enlarged those instead.
+- In the core, the IU input diode and its copy (w=40 l=16), the pu PMOS diode, the reference feed and the IU output copies (w=80 l=16). Each keeps its W/L with four times the area.
+- In aw_vtoi, the mirror units (w=20 l=8) and the op-amp pair (w=16 l=8).
+- In aw_sense, the sink and copy went from w=20 l=2 to w=10 l=4. At a fixed current the mismatch of a pair falls as 1/l whatever the width, so this halves their error at the same gate area.
+
+The estimate then fell to 5.6%. The rest is mostly on the loop's path: xmb 1.8%, each injection copy 1.6%, the sense unit 1.6%, each 2 I1 copy 1.2% and each IG output copy 1.0%. The target of a 4% sigma needs a different output stage for the squarer, one that does not form IOUT as a small difference of large copies, or a sense unit that is more than one driver unit. Both change the architecture, and we leave the target open in signoff/pending.
+
+## Spread over 100 seeds
+`make mismatch` runs the trim bench at tt over 100 seeds, outside CI, and benches/spread.py summarises the untrimmed row. On commit e528982, with only comments and documents changed in the tree, (the enlargements above, the cascoded bias and the extracted core) it gave the following.
+
+| Figure | 100 seeds | The 20 CI seeds |
+|---|---|---|
+| Mean before trim | +0.92% | +1.16% |
+| Sigma before trim | 5.29% | |
+| Least and greatest | -10.67% and +14.01% | -10.68% and +11.46% |
+| Seeds outside the trim's reach (-13 to +17.6%) | 0 | 0 |
+| Seeds outside -9 to +13.6% | 6 | 2 |
+| Largest error after trim | 0.29% | 0.27% |
+
+The 20-seed figures come from the whole sign-off run on the same circuit before its layout was made square, with the same extracted netlist in every other respect. The target of a 4% sigma with every CI seed within -9 to +13.6% is not met, and it stays in signoff/pending.
