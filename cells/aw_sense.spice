@@ -37,11 +37,17 @@ xrz cz G VSS sky130_fd_pr__res_high_po w=1 l=100
 * SINK AND COPY
 * At a fixed current the mismatch of a pair falls as 1/l whatever w is, so w=10 l=4 halves the error
 * of w=20 l=2 at the same gate area, which the loop's margin depends on.
-* cascodes of l=1 at NB leave X working down to 0.5 V
 xms ns G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmsc X NB ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xmsc X cg ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xmk nk G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-xmkc pd NB nk VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xmkc pd cg nk VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+
+* CASCODE GATE
+* A narrow diode on a PB unit leaves the sink and copy at 0.33 V (slow, 0.5 kOhm), in saturation.
+* At NB they sat at 0.14 V, in triode, where the copy followed the drain voltage of its cascode and
+* moved IX by 0.5% from 3.6 to 2.7 V. X then works down to about 0.45 V.
+xmcgs cg PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmcgd cg cg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * TURNAROUND
 * cascoded PMOS mirror, so that Z sources into the core's NMOS diode at an equal drain voltage
@@ -67,4 +73,5 @@ cw12 nk VSS 5f
 cw13 pd VSS 10f
 cw14 pm1 VSS 5f
 cw15 pm2 VSS 5f
+cw17 cg VSS 5f
 .ends aw_sense
