@@ -51,7 +51,7 @@ crossings: layout
 mismatch: layout
 	rm -rf build/mismatch build/mismatch.commit
 	git describe --always --dirty > build/mismatch.commit
-	-signoff sim $(CONFIG) trim --corner tt --samples 100 -j 4 --out build/mismatch > build/mismatch.log 2>&1
+	-signoff sim $(CONFIG) trim --corner tt --samples 100 -j 6 --out build/mismatch > build/mismatch.log 2>&1
 	mv build/mismatch.log build/mismatch/sim.log
 	mv build/mismatch.commit build/mismatch/commit
 	$(PYTHON) benches/spread.py build/mismatch/spec/values.csv | tee build/mismatch/spread.txt

@@ -95,8 +95,8 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - RV2
      - high
      - The headroom row missed at slow (3.16 V), with power rising linearly by about 2.4%/V as the supply fell.
-     - The bias mirrors are cascoded (RV4), and the core's cascode gate follows IU (A1). A trace with 0 V meters at every block boundary at slow, 0.5 kOhm, splits the remaining 1.0% from 3.6 to 2.7 V between the error amplifier's input offset current (0.58%), the sense conveyor's copy ratio (0.49%), the V-to-I converter (0.12%) and the core (-0.26%).
-     - headroom bench (row headroom, 2.67 V at slow)
+     - The bias mirrors are cascoded (RV4), and the core's cascode gate follows IU (A1). A trace with 0 V meters at every block boundary at slow, 0.5 kOhm, found the sense conveyor's sink and copy in triode (+0.49% of a 0.98% change from 3.6 to 2.7 V). Their cascodes now have a gate of their own, and the trace gives +0.59%, of which the core gives +0.53%.
+     - headroom bench (row headroom, 2.57 V at slow)
    * - RV3 / A1
      - medium
      - The stack-top feed was cascoded, against DR10, and its cascode gate (one NB bias unit across 124 kOhm) left saturation at fast below about 3 V and at the crossing of ss with res low.
@@ -135,7 +135,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - R3-4
      - medium
      - The cascoded core alone was said to move by about 1%, the whole line sensitivity budget.
-     - The block trace (RV2) gives the core -0.26% from 3.6 to 2.7 V at slow, 0.5 kOhm.
+     - The block trace (RV2) gives the core +0.53% of the power change from 3.6 to 2.7 V at slow, 0.5 kOhm, within the row's 1%.
      - headroom bench
    * - R3-5
      - medium

@@ -23,23 +23,25 @@ The headroom row stays open. These are the attempts so far, each from a DC sweep
 At slow and 0.5 kOhm the whole circuit still gains 2.2% of power from 3.6 to 2.7 V in the headroom bench, while the core alone at the 1 kOhm currents moves by 0.9%. The rest is not yet traced to a block. A slower supply ramp (2 mV/us instead of 8 mV/us) gave the same 3.18 V, so the figure is static.
 
 ## Trace at slow
-Two changes later moved the row. The bias mirrors are cascoded (see the note on the bias line sensitivity), and the core's PMOS cascode gate now sits on a diode of an eighth of a unit's W/L fed by a copy of IU/2, so it follows the core's current instead of the bias units'. The headroom bench then reads 2.67 V at slow and 0.5 kOhm, which meets the row.
+Two changes later moved the row. The bias mirrors are cascoded (see the note on the bias line sensitivity), and the core's PMOS cascode gate now sits on a diode of an eighth of a unit's W/L fed by a copy of IU/2, so it follows the core's current instead of the bias units'.
 
-We traced what is left at that point. A copy of the top level with 0 V meters at every block boundary (Ictrl, IU, the heater and sense currents, IX, IY and the current into Rref, IOUT) ran a 60 us transient at slow, 0.5 kOhm, at 2.7 V and at 3.6 V, with the extracted core. Power follows
+We traced what is left with a copy of the top level that has 0 V meters at every block boundary (Ictrl, IU, the heater and sense currents, IX, IY and the current into Rref, IOUT). It ran an 80 us transient at slow, 0.5 kOhm, at 2.7 V and at 3.6 V, with the extracted core. Power follows
 
     P = 4 IU IOUT Rref / (k a_sense a_ccii)
 
-with k the core's transfer IOUT 4 IU / (IX IY), a_sense = IX / I(HTR) and a_ccii = IY Rref / V(HTR). The change of each factor from 3.6 to 2.7 V gives its share of the power change. The shares add up to the change that the two runs show.
+with k the core's transfer IOUT 4 IU / (IX IY), a_sense = IX / I(HTR) and a_ccii = IY Rref / V(HTR). The change of each factor from 3.6 to 2.7 V gives its share of the power change, and the shares add up to the change that the two runs show. These runs are not part of the project's benches.
+
+The first trace, on commit e528982, gave the sense conveyor +0.49% of a 0.98% change. Its sink and copy sat in triode (see the note on the sense sink in triode), and the headroom row read 2.67 V in one run and 2.74 V in the next, at the edge of its 1% band. With their cascode gate moved, the trace gives the following.
 
 | Block | Quantity | Share of the power change, 3.6 to 2.7 V |
 |---|---|---|
-| aw_ea | IOUT / Ictrl (the amplifier's input offset current, 8 nA at 3.6 V and -6 nA at 2.7 V) | +0.58% |
-| aw_sense | IX / I(SNS) | +0.49% |
-| aw_vtoi | Ictrl | +0.12% |
-| aw_ccii, aw_rref | V(RREF) / V(HTR), IY / I(RREF), Rref | +0.05% |
+| aw_tlcore | k | +0.53% |
+| aw_sense | IX / I(SNS) | +0.07% |
+| aw_ccii, aw_rref | IY Rref / V(HTR) | +0.05% |
 | aw_driver | I(SNS) / I(HTR) | +0.01% |
 | aw_vtoi | IU | -0.01% |
-| aw_tlcore | k | -0.26% |
-| Whole circuit | P, 0.9276 mW at 3.6 V and 0.9367 mW at 2.7 V | +0.98% |
+| aw_vtoi | Ictrl | -0.03% |
+| aw_ea | IOUT / Ictrl (input offset current, 3.9 nA at 3.6 V and 3.2 nA at 2.7 V) | -0.03% |
+| Whole circuit | P, 0.9353 mW at 3.6 V and 0.9407 mW at 2.7 V | +0.59% |
 
-The error amplifier's share is its finite transimpedance. GATE follows VDD, and the current that the input stage must take to move GATE by 0.9 V is an offset of 14 nA at SUM, against Ictrl of 2.4 uA. The sense conveyor's share is the output resistance of its cascoded PMOS turnaround, whose output sits at the core's input diode while its diode sits near VDD. Neither is a defect of the kind the cascodes mended, and the row is met, so we leave both as they are.
+The headroom bench then reads 2.57 V at slow and 0.5 kOhm, the worst case, and the row is met. The core's share is what remains of the copies' channel-length modulation. Cascoding the NMOS copies of IX, IY and IU as well (attempt 3) made the whole circuit worse in the same trace (1.24% against 0.98% on the schematic core), so they stay plain.

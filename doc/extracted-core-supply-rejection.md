@@ -13,4 +13,4 @@ gmd is the gate of the IG output copy, fed from gm through the 48 kOhm of the de
 - The MiM capacitor has its top plate on gmd, so its bottom plate's parasitic lands on VDD.
 - The RC went from 48 kOhm and 0.45 pF to 23 kOhm and 1.8 pF, the largest MiM that the generator draws. A 12 kOhm resistor gave 43 dB everywhere but left the power loop 44 degrees at fast and 1.5 kOhm, so the RC keeps enough delay for 52 degrees there.
 
-The psrr bench then reads 49.9 dB at tt, 39.1 dB at slow and 52.4 dB at fast on the extracted core (`signoff sim signoff/answatt.toml psrr`).
+The psrr bench then read 49.9 dB at tt, 39.1 dB at slow and 52.4 dB at fast on the extracted core (`signoff sim signoff/answatt.toml psrr` on commit e528982).

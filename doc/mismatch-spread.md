@@ -50,15 +50,15 @@ The loop passes through IX, IY, the geometric mean, IG and the squarer, so large
 The estimate then fell to 5.6%. The rest is mostly on the loop's path: xmb 1.8%, each injection copy 1.6%, the sense unit 1.6%, each 2 I1 copy 1.2% and each IG output copy 1.0%. The target of a 4% sigma needs a different output stage for the squarer, one that does not form IOUT as a small difference of large copies, or a sense unit that is more than one driver unit. Both change the architecture, and we leave the target open in signoff/pending.
 
 ## Spread over 100 seeds
-`make mismatch` runs the trim bench at tt over 100 seeds, outside CI, and benches/spread.py summarises the untrimmed row. On commit e528982, with only comments and documents changed in the tree, (the enlargements above, the cascoded bias and the extracted core) it gave the following.
+`make mismatch` runs the trim bench at tt over 100 seeds, outside CI, and benches/spread.py summarises the untrimmed row. We ran it twice, each time with only documents changed in the tree.
 
-| Figure | 100 seeds | The 20 CI seeds |
-|---|---|---|
-| Mean before trim | +0.92% | +1.16% |
-| Sigma before trim | 5.29% | |
-| Least and greatest | -10.67% and +14.01% | -10.68% and +11.46% |
-| Seeds outside the trim's reach (-13 to +17.6%) | 0 | 0 |
-| Seeds outside -9 to +13.6% | 6 | 2 |
-| Largest error after trim | 0.29% | 0.27% |
+| Figure | e528982, 100 seeds | b0b64ba, 100 seeds | b0b64ba, the 20 CI seeds |
+|---|---|---|---|
+| Mean before trim | +0.92% | +0.66% | +0.48% |
+| Sigma before trim | 5.29% | 5.95% | 5.90% |
+| Least and greatest | -10.67% and +14.01% | -12.32% and +16.26% | -9.54% and +11.10% |
+| Seeds outside the trim's reach (-13 to +17.6%) | 0 | 0 | 0 |
+| Seeds outside -9 to +13.6% | 6 | 8 | 1 |
+| Largest error after trim | 0.29% | | 0.25% |
 
-The 20-seed figures come from the whole sign-off run on the same circuit before its layout was made square, with the same extracted netlist in every other respect. The target of a 4% sigma with every CI seed within -9 to +13.6% is not met, and it stays in signoff/pending.
+Commit e528982 has the enlargements above, the cascoded bias and the extracted core. Commit b0b64ba moves the sense conveyor's sink and copy out of triode (see the note on the sense sink in triode), which the headroom row needed. In saturation their threshold mismatch counts in full, and the sigma rose by 0.7 points. The 20 CI seeds come from the whole sign-off run of b0b64ba. The worst of the 100 seeds lies 0.68 points inside the trim's reach, and the target of a 4% sigma with every CI seed within -9 to +13.6% is not met. It stays in signoff/pending. Sink and copy of w=20 l=8 would halve their share at four times the gate area, which the conveyor's margin has not allowed so far.
