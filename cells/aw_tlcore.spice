@@ -79,7 +79,8 @@ xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd
 * the mean and the square each double a copy's error. The PMOS cascode gates sit on a diode of an eighth
 * of a unit's W/L fed by a copy of IU/2, so the gate tracks the core's own current over the corners and
 * VCTRL rather than the bias units'. A third of a unit's W/L left the copies at 0.26 V, the edge of
-* saturation, because the cascode's body effect takes back most of the extra drop; an eighth leaves 0.5 V.
+* saturation, because the cascode's body effect takes back most of the extra drop; an eighth leaves
+* 0.43 to 0.45 V at 2.7 V, ss, 0 C, against a copy's Vov of about 0.35 V.
 xmcbs pcas IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmcb pcas pcas VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=3.0 as=3.0 pd=11.2 ps=11.2
 xctop top pcas topc VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
