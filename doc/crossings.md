@@ -20,47 +20,47 @@ The crossings live in crossings/answatt.toml, which includes the sign-off config
 - `signoff sim crossings/answatt.toml function drift loop loops psrr step --corner slow_cold,fast_hot_low_vdd,ss_res_low,ff_res_high --samples 0 -j 2`, with its table in build/crossings/benches/spec/table.md and every value in values.csv. The rows trimmed and untrimmed are mismatch rows, which `--samples 0` leaves out, so the drift bench stands in for the trim search. It runs the production trim at 27 C on a nominal part and then the trimmed code at 0 and 70 C.
 - The substrate bench at fast on the schematic (see Substrate current).
 
-The commit under test goes to build/crossings/commit. Both runs go ahead when a row is missed, and the target then exits non-zero. On this machine the target takes about 10 minutes on two cores. It is not part of `make check`.
+The commit under test goes to build/crossings/commit. Both runs go ahead when a row is missed, and the target then exits non-zero. On this machine the target takes about 12 minutes on two cores. It is not part of `make check`.
 
-The figures below come from commit e528982 with the extracted core in place and every other block from its schematic, with junction areas and estimated wire loads. None comes from the model. The function, loop, loops, psrr and step figures come from `make crossings`, which still listed the trim bench then, and the drift figures from `signoff sim crossings/answatt.toml drift` at the four crossings on the same commit, the call that the target now makes in the trim bench's place. Every figure is from one nominal part.
+The figures below come from `make crossings` at commit 57adb89, the circuit of the last CI run, with the extracted core in place and every other block from its schematic, with junction areas and estimated wire loads. None comes from the model. Every figure is from one nominal part.
 
 ## Results
 
 | Bench | Row | Limit | slow_cold | fast_hot_low_vdd | ss_res_low | ff_res_high |
 |---|---|---|---|---|---|---|
-| function | function (mW) | 0.8696 to 1.1765 | 1.059 | 0.953 | 1.255, missed | 0.824, missed |
-| function | startup (mW, 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.052 to 1.059 | 0.949 to 0.953 | 1.246 to 1.255, missed | 0.824 to 0.828, missed |
-| function | quiescent (uA) | at most 400 | 290 | 292 | 354 | 250 |
-| drift | untrimmed at 27 C, code 32 | -13 to +17.6% | +2.61% | -0.03% | +21.86%, missed | -13.41%, missed |
-| drift | trimmed at 27 C | at most 1% | 0.00% (code 27) | 0.03% (code 32) | 2.71% (code 0), missed | 0.07% (code 63) |
-| drift | drift (0 and 70 C) | at most 6% | 4.64% | 4.66% | 4.40% | 4.84% |
-| loop | phase_margin (0.5 to 1.5 kOhm) | at least 45 deg | 62.8 | 61.1 | not measured | not measured |
-| loops | inner_loops | at least 45 deg | 63.8 | 63.5 | not measured | not measured |
-| psrr | psrr (dB) | at least 30 | 40.4 | 47.3 | 28.8, missed | 46.0 |
-| step | load_step (us) | at most 2 | 1.20 | 1.35 | 0.88 | 1.77 |
+| function | function (mW) | 0.8696 to 1.1765 | 1.060 | 0.954 | 1.256, missed | 0.827, missed |
+| function | startup (mW, 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.056 to 1.060 | 0.952 to 0.954 | 1.249 to 1.256, missed | 0.827 to 0.830, missed |
+| function | quiescent (uA) | at most 400 | 295 | 298 | 360 | 255 |
+| drift | untrimmed at 27 C, code 32 | -13 to +17.6% | +2.73% | +0.11% | +21.93%, missed | -13.01%, missed |
+| drift | trimmed at 27 C | at most 1% | 0.13% (code 27) | 0.11% (code 32) | 2.78% (code 0), missed | 0.09% (code 62) |
+| drift | drift (0 and 70 C) | at most 6% | 4.66% | 4.68% | 4.42% | 4.92% |
+| loop | phase_margin (0.5 to 1.5 kOhm) | at least 45 deg | 62.2 | 61.0 | not measured | not measured |
+| loops | inner_loops | at least 45 deg | 63.2 | 63.3 | not measured | not measured |
+| psrr | psrr (dB) | at least 30 | 41.9 | 48.6 | 29.3, missed | 46.5 |
+| step | load_step (us) | at most 2 | 1.20 | 1.35 | 0.88 | 1.78 |
 
-The slow-and-cold and the fast-and-hot crossings meet every row. At the passives-against-transistors crossings, power at code 32 lies outside the function row's window, as the architecture's arithmetic says (below). The loop and loops benches refuse to give a margin about an operating point outside that window, so those two cells are not measured. The psrr bench runs at code 32, so at ss_res_low it measures a part that delivers 1.255 mW.
+The slow-and-cold and the fast-and-hot crossings meet every row. At the passives-against-transistors crossings, power at code 32 lies outside the function row's window, as the architecture's arithmetic says (below). The loop and loops benches refuse to give a margin about an operating point outside that window, so those cells are not measured. The psrr bench runs at code 32, so at ss_res_low it measures a part that delivers 1.256 mW.
 
 ## Passives against transistors and the trim's reach
 
 The trim moves Rref from 72.7 kOhm (code 0) through 86.56 kOhm (code 32) to 72.7 + 63 x 0.433 = 99.98 kOhm (code 63). Power follows Rref, so the trim scales power at code 32 by 0.840 to 1.155, a span of 1.375:1. The sheet spread of res_high_po together with its temperature coefficient spans (1.139 / 0.852) x (1 + 0.514e-3 x 70) = 1.386:1, so the resistor alone already leaves both crossings outside the span (1.19 mW and 0.858 mW at code 32, finding DR11 of the design review). The transistors then add to the resistors at both crossings rather than cancelling.
 
-- **ss_res_low.** At 27 C the drift bench's trim read 1.2186 mW at code 32, so 1 mW needs a factor of 1 / 1.2186 = 0.821. Code 0 gives 1.0271 mW, 2.71% high. At 0 and 70 C the trimmed part gives 1.058 and 0.982 mW, inside the function row's window.
-- **ff_res_high.** At 27 C the trim read 0.8659 mW at code 32, so 1 mW needs 1 / 0.8659 = 1.155. Code 63 gives 1.0007 mW. The trimmed part gives 1.034 and 0.952 mW at 0 and 70 C.
+- **ss_res_low.** At 27 C the drift bench's trim read 1.2193 mW at code 32, so 1 mW needs a factor of 1 / 1.2193 = 0.820. Code 0 gives 1.0278 mW, 2.78% high. At 0 and 70 C the trimmed part gives 1.059 and 0.982 mW, inside the function row's window.
+- **ff_res_high.** At 27 C the trim read 0.8699 mW at code 32, so 1 mW needs 1 / 0.8699 = 1.150. Code 62 gives 1.0009 mW. The trimmed part gives 1.035 and 0.952 mW at 0 and 70 C.
 
-The architecture's error budgets require every other untrimmed error to stay within 1.4% at 27 C at the ss and ff corners. The slow_cold trim reads +2.61% at 27 C, which does not meet that condition. At ss_res_low, dividing the 1.2186 mW by the res-low factor 1 / 0.852 leaves +3.8%. At ff_res_high, dividing 0.8659 mW by 1 / 1.139 leaves -1.4%. These remainders are arithmetic on the run's figures and not a separate run. Both crossings are listed in signoff/pending.
+The architecture's error budgets require every other untrimmed error to stay within 1.4% at 27 C at the ss and ff corners. The slow_cold trim reads +2.73% at 27 C, which does not meet that condition. At ss_res_low, dividing the 1.2193 mW by the res-low factor 1 / 0.852 leaves +3.9%. At ff_res_high, dividing 0.8699 mW by 1 / 1.139 leaves -0.9%. These remainders are arithmetic on the run's figures and not a separate run. Both crossings are listed in signoff/pending.
 
 ## Supply rejection at ss_res_low
 
-On the first circuit the psrr row missed at ss_res_low (24.8 dB) because the core's PMOS cascodes left saturation there. Their gate was one NB bias unit across 124 kOhm, and with res low that drop grew. The cascode gate now sits on a diode fed by a copy of IU (see the design review, A1), and the bench reads 28.8 dB there. The part in that run delivers 1.255 mW, 25% above its setting, so its heater voltage and stack tops sit higher than in any trimmed part. We have not traced the remaining miss block by block.
+On the first circuit the psrr row missed at ss_res_low (24.8 dB) because the core's PMOS cascodes left saturation there. Their gate was one NB bias unit across 124 kOhm, and with res low that drop grew. The cascode gate now sits on a diode fed by a copy of IU (see the design review, A1), and the bench reads 29.3 dB there. The part in that run delivers 1.256 mW, 25% above its setting, so its heater voltage and stack tops sit higher than in any trimmed part. We have not traced the remaining miss block by block.
 
 ## Load step at the crossings
 
-The step bench prints the voltage across each conveyor's tail devices through both edges. On the first circuit, at ss_res_low the PMOS tails of aw_sense and aw_ccii fell to 3 to 4 mV, so their PMOS pairs were off at the high heater voltage, and at slow_cold the NMOS tails fell to 0 V during part of the step. In every case the other pair carries the conveyor, and the step settles within 1.77 us at every crossing.
+The step bench prints the voltage across each conveyor's tail devices through both edges. On the first circuit, at ss_res_low the PMOS tails of aw_sense and aw_ccii fell to 3 to 4 mV, so their PMOS pairs were off at the high heater voltage, and at slow_cold the NMOS tails fell to 0 V during part of the step. In every case the other pair carries the conveyor, and the step settles within 1.78 us at every crossing.
 
 ## Substrate current
 
-crossings/substrate.py reads every PMOS of aw_tlcore and aw_vtoi from the netlist that signoff hands it. It then runs the whole circuit at code 32 and 1 kOhm from a 60 us power-up transient, and prints Vsd, drain current and substrate current for each device with more than 1.5 V from source to drain. The run fails if the operating point does not regulate (0.8696 to 1.1765 mW). It probes the kit's BSIM4 instances by name, so it runs with `--schematic`. The table below comes from `make crossings` at the fast corner (ff, 3.6 V, 70 C, res and cap low) on the first circuit, commit 0387460, at 1.111 mW. The run on commit e528982 probed 50 PMOS, 13 of them above 1.5 V, with the largest share again in aw_vtoi's op-amp tail (4.9 nA on 4.53 uA).
+crossings/substrate.py reads every PMOS of aw_tlcore and aw_vtoi from the netlist that signoff hands it. It then runs the whole circuit at code 32 and 1 kOhm from a 60 us power-up transient, and prints Vsd, drain current and substrate current for each device with more than 1.5 V from source to drain. The run fails if the operating point does not regulate (0.8696 to 1.1765 mW). It probes the kit's BSIM4 instances by name, so it runs with `--schematic`. The table below comes from `make crossings` at the fast corner (ff, 3.6 V, 70 C, res and cap low) on the first circuit, commit 0387460, at 1.111 mW. The run on commit 57adb89 probed 50 PMOS, 13 of them above 1.5 V, with the largest share again in aw_vtoi's op-amp tail (4.9 nA on 4.53 uA).
 
 | Device | Vsd (V) | Drain current (uA) | Substrate current (nA) | Share (%) |
 |---|---|---|---|---|
