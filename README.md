@@ -57,7 +57,7 @@ The extraction carries each isolated well's capacitance to the deep n-well as Ma
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit 846500b. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The model does not exist yet, so no figure comes from it. Each cell gives the worst value at that corner.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit 846500b, repeated with the same figures on commit 38482f2. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The model does not exist yet, so no figure comes from it. Each cell gives the worst value at that corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
