@@ -24,8 +24,8 @@ vout sum iout 0
 
 * LOAD
 * The error amplifier's input stage holds SUM as in the whole circuit, with the control current
-* IU/4 sourced into it and its output into the driver's gate capacitance.
-iictrl vdd sum dc {iu / 4}
+* 3 IU/8 sourced into it and its output into the driver's gate capacitance.
+iictrl vdd sum dc {3 * iu / 8}
 rictrl vdd sum 20meg
 xea vdd 0 sum htr gate pb nb aw_ea
 vheater htr 0 1.0
@@ -34,29 +34,78 @@ cgate gate vdd 3p
 .control
 set num_threads=1
 * Vectors made with let live in their own plot, so each point's ratio is kept as a variable.
+* The ratio is 1 for an ideal core, IOUT = 3 IX IY / (8 IU).
 op
 let bias_mv = v(xbias.src) * 1e3
-let ratio = i(vout) / (10.0u * 11.547u / (4 * 10.753u))
 set bias_mv = "$&bias_mv"
+
+* NOMINAL RREF
+alter iix dc = 10.0u
+alter iiy dc = 11.547u
+op
+let ratio = i(vout) / (3 * 10.0u * 11.547u / (8 * 10.753u))
 set ratio_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 8.165u
 op
-let ratio = i(vout) / (14.142u * 8.165u / (4 * 10.753u))
+let ratio = i(vout) / (3 * 14.142u * 8.165u / (8 * 10.753u))
 set ratio_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 14.142u
 op
-let ratio = i(vout) / (8.165u * 14.142u / (4 * 10.753u))
+let ratio = i(vout) / (3 * 8.165u * 14.142u / (8 * 10.753u))
 set ratio_1500 = "$&ratio"
 
+* TRIMMED AT THE RESISTOR CORNERS
+* A trimmed part at res low or res high has Rref at 0.852 or 1.139 times nominal, which moves IY and
+* widens the IX/IY window to 0.49 to 1.97.
+alter iix dc = 10.0u
+alter iiy dc = 13.553u
+op
+let ratio = i(vout) / (3 * 10.0u * 13.553u / (8 * 10.753u))
+set low_1000 = "$&ratio"
+
+alter iix dc = 14.142u
+alter iiy dc = 9.583u
+op
+let ratio = i(vout) / (3 * 14.142u * 9.583u / (8 * 10.753u))
+set low_500 = "$&ratio"
+
+alter iix dc = 8.165u
+alter iiy dc = 16.599u
+op
+let ratio = i(vout) / (3 * 8.165u * 16.599u / (8 * 10.753u))
+set low_1500 = "$&ratio"
+
+alter iix dc = 10.0u
+alter iiy dc = 10.138u
+op
+let ratio = i(vout) / (3 * 10.0u * 10.138u / (8 * 10.753u))
+set high_1000 = "$&ratio"
+
+alter iix dc = 14.142u
+alter iiy dc = 7.169u
+op
+let ratio = i(vout) / (3 * 14.142u * 7.169u / (8 * 10.753u))
+set high_500 = "$&ratio"
+
+alter iix dc = 8.165u
+alter iiy dc = 12.416u
+op
+let ratio = i(vout) / (3 * 8.165u * 12.416u / (8 * 10.753u))
+set high_1500 = "$&ratio"
+
+* FIGURES
 let bias_mv = $bias_mv
 let ratio_1000 = $ratio_1000
 let low_pct = ($ratio_500 / $ratio_1000 - 1) * 100
 let high_pct = ($ratio_1500 / $ratio_1000 - 1) * 100
 let err_pct = max(abs(low_pct), abs(high_pct))
-print bias_mv ratio_1000 low_pct high_pct err_pct
+let res_low_pct = max(abs($low_500 / $low_1000 - 1), abs($low_1500 / $low_1000 - 1)) * 100
+let res_high_pct = max(abs($high_500 / $high_1000 - 1), abs($high_1500 / $high_1000 - 1)) * 100
+let trimmed_pct = max(res_low_pct, res_high_pct)
+print bias_mv ratio_1000 low_pct high_pct err_pct trimmed_pct
 .endc
 .end

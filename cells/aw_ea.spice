@@ -38,9 +38,9 @@ xmosink1 GATE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=1
 xmosink2 GATE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * COMPENSATION
-* 6.3 pF puts the power loop's crossover near 0.8 MHz, below the core's poles, and 15 kOhm adds a zero near 1.7 MHz
+* 9.5 pF puts the power loop's crossover near 0.7 MHz, below the core's poles, and 15 kOhm adds a zero near 1.1 MHz
 xrz first zero VSS sky130_fd_pr__res_high_po w=1 l=45
-xcc zero GATE sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcc zero GATE sky130_fd_pr__cap_mim_m3_1 w=69 l=69
 
 * CLAMP
 * a quarter driver unit into 146 kOhm holds a shorted heater at 2.1 to 2.7 mA

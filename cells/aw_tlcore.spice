@@ -16,7 +16,7 @@ xmuinb IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=8
 * TURNAROUNDS
 * each input copied once into a PMOS diode of two w=40 l=8 units (Vov near 0.25 V), long because
 * PMOS mismatch, doubled by the mean and again by the square, dominates the core's error
-* (w=80 l=16 on the static IU path)
+* (w=60 l=16 on the static IU path, so that IU/3 and IU/8 are whole units of the layout)
 xmxcopya px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxcopyb px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopya py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
@@ -27,8 +27,8 @@ xmpxa px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.
 xmpxb px px VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpya py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmpyb py py VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
-xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
+xmpua pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 ad=36 as=36 pd=121.2 ps=121.2
+xmpub pu pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 ad=36 as=36 pd=121.2 ps=121.2
 
 * GEOMETRIC MEAN
 * w=40 l=8 (320 um^2, Vov 0.23 V at 10.75 uA) for every loop device
@@ -54,11 +54,13 @@ xmgma gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.
 xmgmb gm gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * SQUARER AND DIVIDER
-* w=25 l=12 (300 um^2) so the device at I2 = IG/8 still sits at Vov 0.12 V
-* mc over md sets V(ref) = 2 Vgs(IB) with IB = IU/2
+* w=25 l=12 (300 um^2). A longer pair at higher inversion moved the core by more over temperature.
+* mc over md sets V(ref) = 2 Vgs(IB) with IB = IU/3, so that IG = 3 IB in steady state. A copy error on
+* the output path reaches power 5.4 times over, against 9 times at IB = IU/2, and ma carries about
+* IB/7 in weak inversion, an error that stays constant at the fixed operating point.
 xmd mid mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmc ref ref mid mid sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
-xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
+xmref refc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=24 as=24 pd=81.2 ps=81.2
 * ma and mb close the loop, IG injected at sq makes I1 - I2 = IG
 xma VDD ref sq sq sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmb sq sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
@@ -66,13 +68,13 @@ xminjecta sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 p
 xminjectb sqc gm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 
 * OUTPUT
-* IOUT sinks 2 I1 - IG - 2 IB = IG^2 / (8 IB) = IG^2 / (4 IU)
+* IOUT sinks 2 I1 - IG - 2 IB = IG^2 / (8 IB) = 3 IG^2 / (8 IU)
 xmouta IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutb IOUT sq VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=15.0 as=15.0 pd=51.2 ps=51.2
 xmoutga ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
 xmoutgb ogc gmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24.0 as=24.0 pd=81.2 ps=81.2
-xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
-xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 ad=48.0 as=48.0 pd=161.2 ps=161.2
+xmoutua ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=24 as=24 pd=81.2 ps=81.2
+xmoutub ouc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=24 as=24 pd=81.2 ps=81.2
 
 * CASCODES
 * Every PMOS copy whose drain voltage does not follow VDD is cascoded, and so is the 2 Im copy, because
@@ -102,6 +104,18 @@ xctwice gm ncas gmc VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=48 as=48 pd=161
 xrgmd gm gmd VSS sky130_fd_pr__res_high_po_0p69 l=48
 * the top plate on gmd keeps the bottom plate's parasitic to the substrate off the delayed gate
 xcgmd gmd VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* GEOMETRIC-MEAN OFFSET
+* The mean loop runs near moderate inversion, which leaves IG short of sqrt(IX IY) by about 1% at
+* both ends of the load range. Adding a = IU/8 to both inputs and taking it out again at gm gives
+* sqrt((IX + a)(IY + a)) - a, whose excess has the same shape and cancels it. Each copy is an eighth
+* of the pu diode's W/L.
+xmoffx offxc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+xcoffx IX pcas offxc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+xmoffy offyc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+xcoffy IY pcas offyc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+* gm follows VDD like the pu diode, so this copy needs no cascode
+xmoffg gm pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
 
 * ISOLATED WELLS
 * Each upper device sits in its own p-well over a deep n-well. The deep n-well is held at dnw, an NMOS

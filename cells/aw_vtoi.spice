@@ -22,35 +22,47 @@ xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 
 * put supply ripple into Rc. The junction is its capacitance at 0.3 V reverse, since the kit's pw2dn
 * diode stalls the operating point.
 cwf src NB 100f
-* Rc of 55.4 kOhm is centred so that code 32 gives 1.00 mW at tt with the simulated core error
-xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=169.5
+* Rc of 54.7 kOhm puts code 32 at 1.023 mW at tt with the simulated core error, the middle of the
+* trim's reach of -13 to +17.6%, so that mismatch has the same room either way
+xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=167.3
 
 * MIRROR INPUT
-* four units of 2.69 uA, gates taken below the cascodes
-* w=20 l=8 units, four times the area of w=10 l=4 at the same Vov, since the mirror's mismatch
-* sets the ratio of Ictrl to IU and the path is static
-xmi1 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmi2 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmi3 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmi4 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+* eight units of 1.34 uA, gates taken below the cascodes
+* w=10 l=8 units, long because the mirror's mismatch sets the ratio of Ictrl to IU, and the
+* path is static
+xmi1 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi2 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi3 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi4 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi5 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi6 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi7 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmi8 ni drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
 xmic1 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic2 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic3 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmic4 drain PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * UNIT OUTPUT
-xmu1 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmu2 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmu3 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmu4 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
+xmu1 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu2 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu3 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu4 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu5 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu6 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu7 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmu8 nu drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
 xmuc1 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc2 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc3 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmuc4 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * CONTROL OUTPUT
-xmc nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
-xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
+* three units, Ictrl = 3 IU/8, since the core's squarer runs at IB = IU/3
+xmc1 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmc2 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmc3 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=9 as=9 pd=31.2 ps=31.2
 
 * SOFT START
 * While the supply rises, xch feeds its slew current into the diode xmh, and the shunt xms, forty times

@@ -50,9 +50,9 @@ set arrays {
         xmoutg   20 8 1 4  ogc  gmd  VDD VDD
     }
     unit_mirrors {type pmos well nwell kind centroid rows 4 column right} {
-        xmpu     20 16 1 8  pu   pu   VDD VDD
-        xmref    20 16 1 4  refc pu   VDD VDD
-        xmoutu   20 16 1 8  ouc  pu   VDD VDD
+        xmpu     20 16 1 6  pu   pu   VDD VDD
+        xmref    20 16 1 2  refc pu   VDD VDD
+        xmoutu   20 16 1 4  ouc  pu   VDD VDD
     }
     cascodes {type pmos well nwell kind row rows 1 column right} {
         xctop    20 1 1 2  top  pcas topc VDD
@@ -63,6 +63,13 @@ set arrays {
         xmnbs    4  2 1 1  ncas PB   VDD  VDD
         xmdnws   4  2 1 1  dnw  PB   VDD  VDD
         xmcb     5  8 1 1  pcas pcas VDD  VDD
+        xcoffx   10 1 1 1  IX   pcas offxc VDD
+        xcoffy   10 1 1 1  IY   pcas offyc VDD
+    }
+    offsets {type pmos well nwell kind row rows 1 column right} {
+        xmoffx   15 16 1 1  offxc pu  VDD  VDD
+        xmoffg   15 16 1 1  gm   pu   VDD  VDD
+        xmoffy   15 16 1 1  offyc pu  VDD  VDD
     }
     upper {type nmos well isolated kind centroid rows 2 column right} {
         xm2      20 8 1 2     VDD top left  left
@@ -426,7 +433,7 @@ foreach {name spec lines} $arrays {
 # Trunks of nets that follow VDD lie on the far side of the supply trunks from the nets referred to
 # VSS, because a trunk beside a signal trunk couples supply ripple into it (gmd beside left cost
 # 14 dB of supply rejection at 100 kHz).
-set follow_vdd {PB pcas pu px py gm gmd topc refc sqc ogc ouc}
+set follow_vdd {PB pcas pu px py gm gmd topc refc sqc ogc ouc offxc offyc}
 proc trunk_order {nets} {
     global follow_vdd
     set upper {}
