@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,53 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The cascoded copies sit at 0.3 to 0.5 V while their diodes sit at 1.3 to 1.5 V, so the copy ratio moves by 1% over VCTRL from 0.30 to 0.85 V.
      - Not fixed. It bears on the stretch row setpoint_range only.
      - row setpoint_range (stretch)
+   * - R3-5b / A3
+     - high
+     - The core alone departed from its ideal transfer by -1.0 to -1.3% at the ends of the load range against the geometric mean's budget of 0.8%, because the mean loop runs near moderate inversion. More overdrive moved the stack top into its feed's cascode at slow.
+     - A current of IU/8 enters both input diodes and leaves the IG diode, so the loop forms sqrt((IX + a)(IY + a)) - a, whose excess cancels the error (see the note on core flatness).
+     - row core_flatness of signoff/aw_tlcore.toml on the extracted core
+   * - R3-5c / A4
+     - high
+     - The squarer formed IOUT from copies of nine times its size at IB = IU/2, so its copies dominated the spread before trim.
+     - IB = IU/3 and Ictrl = 3 IU/8, as the plan first gave, so that a copy error reaches power 5.4 times over. The error amplifier's Miller capacitor went from 6.3 to 9.5 pF to take back the loop gain that the squarer gained.
+     - rows untrimmed and trimmed (20 seeds); ``make mismatch`` (100 seeds); rows phase_margin and load_step at every corner
+   * - R4-1
+     - medium
+     - A part trimmed at the resistor corners sees IX/IY from 0.49 to 1.97, wider than at nominal, and both the error and its correction grow with the window (an estimate of 0.9% at slow with res high).
+     - The core bench also prints trimmed_pct over that window. The flatness row trims before its load sweep at every corner.
+     - core bench (figure trimmed_pct); row flatness
+   * - R4-2
+     - medium
+     - Read against a pu diode of w=80 l=16, an offset copy of w=20 l=16 would give IU/4 and double the correction.
+     - The pu diode is two halves of w=60 l=16 and each offset copy is w=15 l=16, an eighth of it. The plan now gives both sizes.
+     - LVS of aw_tlcore; row core_flatness
+   * - R4-3
+     - low
+     - The correction a = IU/8 is set at 1 mW. At 0.25 mW the moderate-inversion error about doubles while a/IG stays the same.
+     - None. At 1 kOhm, where the setpoint row runs, the term is below 0.1%. The model's geometric-mean term must follow the current level.
+     - row setpoint_range (stretch)
+   * - R4-4
+     - low
+     - Half-sum copies taken from the conveyor outputs would miss a, and IG would read high by a (power 23% low).
+     - The half-sum copies mirror the PMOS diodes px and py, which carry the input diodes' currents, a included.
+     - core bench (ratio at 1 kOhm)
+   * - R5-1
+     - medium
+     - The squarer's small device runs in weak inversion, so its error follows temperature and could add about -0.7% to the drift at 70 C.
+     - None in the squarer. A longer pair at a higher inversion level moved the core alone by more from 0 to 70 C (+4.0% against +3.4% at tt, core bench), so the pair stays w=25 l=12.
+     - row drift at every corner
+   * - R5-2
+     - medium
+     - The larger Miller capacitor takes the crossover back to about 0.7 MHz, so supply rejection and settling gain nothing from the squarer's change.
+     - None needed. Both rows keep their margins at every corner on the extracted core.
+     - rows psrr and load_step
+   * - R5-3
+     - low
+     - In the first instant of a large load step the current left over at SUM grows from 2.3 to 3.4 uA, which loads the common-gate input of aw_ea.
+     - None. The step bench covers both edges of the step at every corner.
+     - row load_step
+   * - R5-4
+     - low
+     - The plan still gave the power equation, the spread figures and Rc for IB = IU/2, and Rc was centred for the old squarer error.
+     - The plan was corrected. Rc is now 54.7 kOhm, which puts code 32 at 1.023 mW at tt, the middle of the trim's reach.
+     - row function; rows untrimmed and trimmed

@@ -4,9 +4,9 @@ Answatt is a constant-power heater driver for SKY130. It holds 1 mW in the heate
 
 A PMOS driver with a 1:100 sense device feeds the heater. One current conveyor copies the sense current and another copies the heater voltage onto a trimmed reference resistor. A strong-inversion MOS translinear core (a geometric-mean loop followed by a squarer/divider) forms their product over a unit current, and an error amplifier holds that product equal to a control current. Power then follows
 
-    P = N * Rref * IU * Ictrl = VCTRL^2 / 360 Ohm
+    P = (8/3) * N * Rref * IU * Ictrl = N * Rref * VCTRL^2 / Rc^2
 
-with N = 100, Rref = 86.6 kOhm at trim code 32, and IU = 4 Ictrl = VCTRL / Rc. VCTRL = 0.600 V gives 1 mW.
+with N = 100, Rref = 86.6 kOhm at trim code 32, Rc = 54.7 kOhm, IU = VCTRL / Rc and Ictrl = 3 IU / 8. At VCTRL = 0.600 V an untrimmed part gives 1.023 mW at tt, which places the spread of untrimmed parts in the middle of the trim's reach, and the trim then sets 1 mW.
 
 ## Block diagram
 
@@ -49,7 +49,7 @@ The top level cells/answatt.spice only wires these leaves.
 
 ## Drawn core
 
-layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
+layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The three offset copies of the geometric mean (IU/8 each) sit in a row of their own beside the IU mirror. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
 
 ![The drawn core](doc/aw_tlcore_layout.png)
 
