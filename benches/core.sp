@@ -7,7 +7,7 @@ vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 
 * INPUT CURRENTS
-* IX = I/100 and IY = V/86.6 kOhm at 1 mW, IU = 0.600 V / 55.8 kOhm. Each source has the 20 MOhm
+* IX = I/100 and IY = V/86.6 kOhm at 1 mW, and IU = IG in steady state. Each source has the 20 MOhm
 * output resistance of a cascoded copy.
 .param iu = 10.753u
 iix vdd ix dc 10.0u

@@ -45,7 +45,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - DR7
      - high
      - With IB between IG/2 and 2 IG the squarer multiplies square-law departure 5 to 65 times.
-     - The divider works at a fixed point. We bias it at IB = IU/2 = IG/2, which leaves the smaller squarer device at IG/8 in strong inversion, and centre Rc from the simulated core error at tt.
+     - The divider works at a fixed point. We bias it at IB = IU/2 = IG/2, which leaves the smaller squarer device at IG/8 in strong inversion, and centre Rc from the simulated core error at tt. Since A4 the bias is IB = IU/3, which lowers the copies' weight in the spread.
      - function bench at every corner; row untrimmed
    * - DR8
      - high

@@ -10,5 +10,5 @@ The loop gain, broken at GATE, crossed 0 dB near 2 MHz with the phase past -180 
 
 ## Fix
 - An RC of the squarer's pole (49 kOhm and 0.45 pF) on the gates of the IG output copy brings the core to 19 degrees of lag at 1 MHz and 1.4 times at 10 MHz.
-- The error amplifier's Miller capacitor grows from 3 to 5 pF, and its series resistor from 19.5 to 15 kOhm, which puts the crossover at 0.7 to 1 MHz. It later grew to 6.3 pF when the core's PMOS units grew (see the note on the spread before trim), and the loop bench now gives 57 to 86 degrees over the corners and loads.
+- The error amplifier's Miller capacitor grows from 3 to 5 pF, and its series resistor from 19.5 to 15 kOhm, which puts the crossover at 0.7 to 1 MHz. It later grew to 6.3 pF when the core's PMOS units grew, and to 9.5 pF when the squarer's bias moved to IU/3 (see the note on the spread before trim).
 - A function-bench average alone cannot tell regulation from oscillation, so the step and loop benches carry the dynamic rows.
