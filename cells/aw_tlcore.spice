@@ -16,7 +16,7 @@ xmuinb IU IU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=16 ad=24.0 as=24.0 pd=8
 * TURNAROUNDS
 * each input copied once into a PMOS diode of two w=40 l=8 units (Vov near 0.25 V), long because
 * PMOS mismatch, doubled by the mean and again by the square, dominates the core's error
-* (w=60 l=16 on the static IU path, so that IU/3 and IU/8 are whole units of the layout)
+* (w=60 l=16 on the static IU path, so that IB = IU/3 is a whole number of the layout's units)
 xmxcopya px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmxcopyb px IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
 xmycopya py IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12.0 as=12.0 pd=41.2 ps=41.2
