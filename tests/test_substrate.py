@@ -4,6 +4,7 @@ import subprocess
 import sys
 
 import pytest
+from fake_tools import fake_ngspice_path
 
 from pathlib import Path
 
@@ -152,11 +153,7 @@ def test_operating_point_outside_the_window_fails(power):
 # COMMAND
 
 def run_command(tmp_path, mode="good", **more):
-    tools = tmp_path / "bin"
-    tools.mkdir(exist_ok=True)
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_substrate_ngspice.py'} \"$@\"\n")
-    fake.chmod(0o755)
+    path = fake_ngspice_path(tmp_path, "fake_substrate_ngspice.py")
     work = tmp_path / "run"
     work.mkdir(exist_ok=True)
     (work / "header.spice").write_text(".temp 70\n")
@@ -164,7 +161,7 @@ def run_command(tmp_path, mode="good", **more):
 
     names = {"SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(work / "header.spice"),
              "SIGNOFF_NETLIST": str(work / "cells.spice"), "SIGNOFF_TEMP": "70",
-             "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}", "FAKE_NGSPICE": mode} | more
+             "PATH": path, "FAKE_NGSPICE": mode} | more
     run = subprocess.run([sys.executable, "crossings/substrate.py"], cwd=ROOT, env=names,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     figures = {}

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from fake_tools import fake_ngspice_path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -210,15 +211,11 @@ def test_missing_environment_raises(tmp_path):
 # COMMAND
 
 def run_command(tmp_path, command, mode="good", **more):
-    tools = tmp_path / "bin"
-    tools.mkdir(exist_ok=True)
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
-    fake.chmod(0o755)
+    path = fake_ngspice_path(tmp_path, "fake_ngspice.py")
     work = tmp_path / "run"
     work.mkdir(exist_ok=True)
 
-    names = environment(work, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE=mode, **more)
+    names = environment(work, PATH=path, FAKE_NGSPICE=mode, **more)
     run = subprocess.run([sys.executable, "trim/trim.py", command], cwd=ROOT, env=names,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     figures = {}
