@@ -35,6 +35,7 @@ cgate gate vdd 3p
 set num_threads=1
 * Vectors made with let live in their own plot, so each point's ratio is kept as a variable.
 * The ratio is 1 for an ideal core, IOUT = 3 IX IY / (8 IU).
+set iu = 10.753u
 op
 let bias_mv = v(xbias.src) * 1e3
 set bias_mv = "$&bias_mv"
@@ -43,19 +44,19 @@ set bias_mv = "$&bias_mv"
 alter iix dc = 10.0u
 alter iiy dc = 11.547u
 op
-let ratio = i(vout) / (3 * 10.0u * 11.547u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 10.0u * 11.547u / (8 * $iu))
 set ratio_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 8.165u
 op
-let ratio = i(vout) / (3 * 14.142u * 8.165u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 14.142u * 8.165u / (8 * $iu))
 set ratio_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 14.142u
 op
-let ratio = i(vout) / (3 * 8.165u * 14.142u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 8.165u * 14.142u / (8 * $iu))
 set ratio_1500 = "$&ratio"
 
 * TRIMMED AT THE RESISTOR CORNERS
@@ -64,37 +65,37 @@ set ratio_1500 = "$&ratio"
 alter iix dc = 10.0u
 alter iiy dc = 13.553u
 op
-let ratio = i(vout) / (3 * 10.0u * 13.553u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 10.0u * 13.553u / (8 * $iu))
 set low_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 9.583u
 op
-let ratio = i(vout) / (3 * 14.142u * 9.583u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 14.142u * 9.583u / (8 * $iu))
 set low_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 16.599u
 op
-let ratio = i(vout) / (3 * 8.165u * 16.599u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 8.165u * 16.599u / (8 * $iu))
 set low_1500 = "$&ratio"
 
 alter iix dc = 10.0u
 alter iiy dc = 10.138u
 op
-let ratio = i(vout) / (3 * 10.0u * 10.138u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 10.0u * 10.138u / (8 * $iu))
 set high_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 7.169u
 op
-let ratio = i(vout) / (3 * 14.142u * 7.169u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 14.142u * 7.169u / (8 * $iu))
 set high_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 12.416u
 op
-let ratio = i(vout) / (3 * 8.165u * 12.416u / (8 * 10.753u))
+let ratio = i(vout) / (3 * 8.165u * 12.416u / (8 * $iu))
 set high_1500 = "$&ratio"
 
 * FIGURES

@@ -111,6 +111,7 @@ xcgmd gmd VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sqrt((IX + a)(IY + a)) - a, whose excess has the same shape and cancels it. Each copy is an eighth
 * of the pu diode's W/L.
 xmoffx offxc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+* narrow cascodes suffice, since IX and IY sit near 1 V, far below their sources
 xcoffx IX pcas offxc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 xmoffy offyc pu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
 xcoffy IY pcas offyc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2

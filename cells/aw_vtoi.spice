@@ -62,6 +62,7 @@ xmuc4 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps
 xmc1 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
 xmc2 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
 xmc3 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+* cascode w=15, 3/8 of the IU cascodes' width, so that both sit at one current density
 xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=9 as=9 pd=31.2 ps=31.2
 
 * SOFT START

@@ -53,6 +53,9 @@ set arrays {
         xmpu     20 16 1 6  pu   pu   VDD VDD
         xmref    20 16 1 2  refc pu   VDD VDD
         xmoutu   20 16 1 4  ouc  pu   VDD VDD
+        xmoffx   7.5 16 1 2  offxc pu  VDD VDD
+        xmoffg   7.5 16 1 2  gm   pu   VDD VDD
+        xmoffy   7.5 16 1 2  offyc pu  VDD VDD
     }
     cascodes {type pmos well nwell kind row rows 1 column right} {
         xctop    20 1 1 2  top  pcas topc VDD
@@ -65,11 +68,6 @@ set arrays {
         xmcb     5  8 1 1  pcas pcas VDD  VDD
         xcoffx   10 1 1 1  IX   pcas offxc VDD
         xcoffy   10 1 1 1  IY   pcas offyc VDD
-    }
-    offsets {type pmos well nwell kind row rows 1 column right} {
-        xmoffx   15 16 1 1  offxc pu  VDD  VDD
-        xmoffg   15 16 1 1  gm   pu   VDD  VDD
-        xmoffy   15 16 1 1  offyc pu  VDD  VDD
     }
     upper {type nmos well isolated kind centroid rows 2 column right} {
         xm2      20 8 1 2     VDD top left  left

@@ -49,7 +49,7 @@ The top level cells/answatt.spice only wires these leaves.
 
 ## Drawn core
 
-layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The three offset copies of the geometric mean (IU/8 each) sit in a row of their own beside the IU mirror. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
+layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The three offset copies of the geometric mean (IU/8 each) sit in the IU mirror's array. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
 
 ![The drawn core](doc/aw_tlcore_layout.png)
 
