@@ -57,33 +57,33 @@ The extraction carries each isolated well's capacitance to the deep n-well as Ma
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit cc980e6. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The model does not exist yet, so no figure comes from it. Each cell gives the worst value at that corner.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit a02931e. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The model does not exist yet, so no figure comes from it. Each cell gives the worst value at that corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical (mW, 1 kOhm, code 32) | 0.8696 to 1.1765 | 1.023 | | | met |
 | function (mW) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.023 to 1.024 | 0.941 to 0.944 | 1.131 | met |
+| startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.023 to 1.024 | 0.941 to 0.944 | 1.131 to 1.132 | met |
 | headroom (V) | at most 2.7 | 2.49 | 2.53 | 2.47 | met |
-| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.14 | 0.68 | 0.36 | met |
-| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.31 | 0.89 | 0.94 | met |
-| trimmed (%, 20 seeds) | at most 1 | 0.26 | | | met |
-| untrimmed (%, 20 seeds) | -13 to +17.6 | -6.67 to +10.36 | | | met |
-| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.04 | 5.27 | 4.75 | met |
-| psrr (dB at 100 kHz) | at least 30 | 54.2 | 42.1 | 50.2 | met |
+| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.14 | 0.67 | 0.37 | met |
+| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.33 | 0.87 | 0.98 | met |
+| trimmed (%, 20 seeds) | at most 1 | 0.27 | | | met |
+| untrimmed (%, 20 seeds) | -13 to +17.6 | -9.17 to +13.08 | | | met |
+| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.04 | 5.27 | 4.76 | met |
+| psrr (dB at 100 kHz) | at least 30 | 55.4 | 41.8 | 51.2 | met |
 | quiescent (uA) | at most 400 | 305 | | | met |
 | load_step (us) | at most 2 | 1.15 | 1.50 | 0.77 | met |
-| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.2 | 71.0 | 54.7 | met |
-| inner_loops (deg) | at least 45 | 63.0 | 68.1 | 60.0 | met |
+| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.3 | 71.2 | 54.7 | met |
+| inner_loops (deg) | at least 45 | 63.1 | 67.9 | 59.9 | met |
 | recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | short_current (mA, 10 Ohm heater) | at most 3 | 2.29 | 2.31 | 2.43 | met |
 | model (%) | at most 1 | | | | not built, pending |
-| setpoint_range (%, stretch) | at most 3 | 5.11 | 4.74 | 5.86 | missed, pending |
-| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.20 | 0.38 | 0.06 | met |
+| setpoint_range (%, stretch) | at most 3 | 5.10 | 4.73 | 5.86 | missed, pending |
+| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.21 | 0.37 | 0.06 | met |
 
-The four recovery rows and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 153,900 um^2. That run ends SIGNOFF PASS. The whole-circuit run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the model and the two planted faults in circuits). The pending list also records the spread before trim against its design target (a 4% sigma over 100 seeds, 5.29% now, see the note on the spread before trim) and the crossings that fall outside the trim's reach.
+The four recovery rows and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. That run ends SIGNOFF PASS. The whole-circuit run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the model and the two planted faults in circuits). The pending list also records the spread before trim against its design target (a 4% sigma over 100 seeds with every CI seed within -9 to +13.6%, against 5.67% and one CI seed at -9.17% now, see the note on the spread before trim) and the crossings that fall outside the trim's reach.
 
 ## Getting started
 

@@ -52,14 +52,14 @@ The estimate then fell to 5.6%. The rest is mostly on the loop's path: xmb 1.8%,
 ## Spread over 100 seeds
 `make mismatch` runs the trim bench at tt over 100 seeds, outside CI, and benches/spread.py summarises the untrimmed row. We ran it twice, each time with only documents changed in the tree.
 
-| Figure | e528982, 100 seeds | b0b64ba, 100 seeds | b0b64ba, the 20 CI seeds | 82fa694, 100 seeds | 82fa694, seeds 1 to 20 |
-|---|---|---|---|---|---|
-| Mean before trim | +0.92% | +0.66% | +0.48% | +2.63% | +1.07% |
-| Sigma before trim | 5.29% | 5.95% | 5.90% | 5.29% | 4.39% |
-| Least and greatest | -10.67% and +14.01% | -12.32% and +16.26% | -9.54% and +11.10% | -8.25% and +15.55% | -6.67% and +10.36% |
-| Seeds outside the trim's reach (-13 to +17.6%) | 0 | 0 | 0 | 0 | 0 |
-| Seeds outside -9 to +13.6% | 6 | 8 | 1 | 2 | 0 |
-| Largest error after trim | 0.29% | | 0.25% | 0.30% | 0.26% |
+| Figure | e528982, 100 seeds | b0b64ba, 100 seeds | b0b64ba, the 20 CI seeds | 82fa694, 100 seeds | 82fa694, seeds 1 to 20 | a02931e, 100 seeds | a02931e, the 20 CI seeds |
+|---|---|---|---|---|---|---|---|
+| Mean before trim | +0.92% | +0.66% | +0.48% | +2.63% | +1.07% | +2.77% | +2.32% |
+| Sigma before trim | 5.29% | 5.95% | 5.90% | 5.29% | 4.39% | 5.67% | 6.60% |
+| Least and greatest | -10.67% and +14.01% | -12.32% and +16.26% | -9.54% and +11.10% | -8.25% and +15.55% | -6.67% and +10.36% | -9.43% and +18.01% | -9.17% and +13.08% |
+| Seeds outside the trim's reach (-13 to +17.6%) | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| Seeds outside -9 to +13.6% | 6 | 8 | 1 | 2 | 0 | 4 | 1 |
+| Largest error after trim | 0.29% | | 0.25% | 0.30% | 0.26% | 0.30% | 0.27% |
 
 Commit e528982 has the enlargements above, the cascoded bias and the extracted core. Commit b0b64ba moves the sense conveyor's sink and copy out of triode (see the note on the sense sink in triode), which the headroom row needed. In saturation their threshold mismatch counts in full, and the sigma rose by 0.7 points. The 20 CI seeds come from the whole sign-off run of b0b64ba. The worst of the 100 seeds lies 0.68 points inside the trim's reach, and the target of a 4% sigma with every CI seed within -9 to +13.6% is not met. It stays in signoff/pending. Sink and copy of w=20 l=8 would halve their share at four times the gate area, which the conveyor's margin has not allowed so far.
 
@@ -69,3 +69,5 @@ The squarer forms IOUT = 2 I1 - IG - 2 IB = IG^2 / (8 IB), so a copy error on it
 The same per-device run as above, now at 82fa694 with the geometric-mean offset of the note on core flatness, gives a linear estimate of 4.98%, of which the core gives 4.03%, aw_sense 1.63%, the sense unit 1.56% and aw_vtoi 1.29%. The largest shares are the sense unit (1.55%), the squarer diode xmb (1.37%), each IG injection copy (1.28%) and each of the six geometric-mean loop devices and 2 Im copies (0.86 to 0.89%).
 
 `make mismatch` at 82fa694 (the last two columns of the table above) gives a sigma of 5.29% over 100 seeds, and seeds 1 to 20, which the sign-off run uses, all lie within -9 to +13.6%. Two of the 100 seeds (+14.09% and +15.55%) lie outside that window and 2.05 points inside the trim's reach. The 4% sigma is not met, and the target stays in signoff/pending. What remains lies on the power loop's path, where larger gates move the core's poles toward the crossover. Halving the IG mirror's error at l=16 would put the pole at gm near 1.8 MHz. A sense device of two units needs a driver of 200 units at the same ratio, which doubles the current that the gate clamp lets into a shorted heater (2.4 mA now, against at most 3 mA).
+
+Commit a02931e draws the three offset copies inside the IU mirror's common-centroid array. The extracted netlist then lists its devices in another order, which gives every seed another draw, and the 20 seeds of its CI run lie from -9.17% to +13.08%, one of them 0.17 points below -9%. `make mismatch` at a02931e gives a sigma of 5.67% over 100 seeds. The two 100-seed runs differ by about what a sigma taken from 100 samples scatters (about 7%, or 0.4 points), so we read the spread of this circuit as 5.3 to 5.7%. One seed (+18.01%) lies outside the row's window of -13 to +17.6%, and the trim still brings it to 0.20% at code 1, because power does not scale exactly with Rref and the trim reaches a little further than its nominal 0.840. Neither half of the target is met at a02931e, and it stays in signoff/pending.
