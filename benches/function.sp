@@ -22,14 +22,18 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
-save htr vsupply#branch
+save htr vdd vsupply#branch
 tran 10n 60u
 let p_heater = v(htr) * v(htr) / 1k
 let i_rest = -i(vsupply) - v(htr) / 1k
 meas tran p_avg avg p_heater from=55u to=60u
 meas tran iq_avg avg i_rest from=55u to=60u
+meas tran p_ramp_peak max p_heater from=0 to=60u
 let p_mw = p_avg * 1e3
 let iq_ua = iq_avg * 1e6
-print p_mw iq_ua
+let p_peak_mw = p_ramp_peak * 1e3
+let peak_ratio = p_ramp_peak / p_avg
+print p_mw iq_ua p_peak_mw peak_ratio
+wrdata startup_power.txt v(vdd) p_heater
 .endc
 .end

@@ -36,5 +36,6 @@ meas ac htr_ratio find htr_gain at=100k
 meas ac gate_track find gate_gain at=100k
 let psrr_db = -20 * log10(htr_ratio)
 print psrr_db gate_track
+wrdata psrr_response.txt htr_gain gate_gain
 .endc
 .end
