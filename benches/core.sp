@@ -1,6 +1,7 @@
 Answatt translinear core alone at the input currents of 0.5, 1 and 1.5 kOhm
 .include cells/aw_bias.spice
 .include cells/aw_ea.spice
+.include cells/aw_uvlo.spice
 
 * SUPPLY
 vsupply supply 0 dc {vdd}
@@ -27,7 +28,8 @@ vout sum iout 0
 * 3 IU/8 sourced into it and its output into the driver's gate capacitance.
 iictrl vdd sum dc {3 * iu / 8}
 rictrl vdd sum 20meg
-xea vdd 0 sum htr gate pb nb aw_ea
+xuvlo vdd 0 pb off offb aw_uvlo
+xea vdd 0 sum htr gate pb nb off offb aw_ea
 vheater htr 0 1.0
 cgate gate vdd 3p
 

@@ -20,8 +20,9 @@ rt5 t5 supply 10k
 * the amplifier's output and the driver's gate. The loop stays closed for the operating point, and the
 * two injections give the loop gain without the loading error of a single one.
 xbias vdd 0 pb nb pc nc aw_bias
-xvtoi vdd 0 vctrl pb nb pc sum iu aw_vtoi
-xea vdd 0 sum htr amp pb nb aw_ea
+xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
+xuvlo vdd 0 pb off offb aw_uvlo
+xea vdd 0 sum htr amp pb nb off offb aw_ea
 vinject amp gate dc 0 ac 1
 iinject 0 gate dc 0 ac 0
 xdriver vdd gate htr sns aw_driver

@@ -17,8 +17,9 @@ rt5 t5 supply 10k
 
 * BLOCKS
 xbias vdd 0 pb nb pc nc aw_bias
-xvtoi vdd 0 vctrl pb nb pc sum iu aw_vtoi
-xea vdd 0 sum htr gate pb nb aw_ea
+xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
+xuvlo vdd 0 pb off offb aw_uvlo
+xea vdd 0 sum htr gate pb nb off offb aw_ea
 xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii

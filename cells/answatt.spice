@@ -4,10 +4,13 @@
 
 * BIAS AND SETPOINT
 xbias VDD VSS PB NB PC NC aw_bias
-xvtoi VDD VSS VCTRL PB NB PC SUM IU aw_vtoi
+xvtoi VDD VSS VCTRL PB NB PC SUM IU OFF OFFB GATE aw_vtoi
+
+* SUPPLY LOCK-OUT
+xuvlo VDD VSS PB OFF OFFB aw_uvlo
 
 * HEATER DRIVE
-xea VDD VSS SUM HTR GATE PB NB aw_ea
+xea VDD VSS SUM HTR GATE PB NB OFF OFFB aw_ea
 xdriver VDD GATE HTR SNS aw_driver
 
 * CURRENT SENSE

@@ -1,6 +1,6 @@
 * Current-input error amplifier with heater guard and gate clamp
 
-.subckt aw_ea VDD VSS SUM HTR GATE PB NB
+.subckt aw_ea VDD VSS SUM HTR GATE PB NB OFF OFFB
 
 * CASCODE GATE
 * vb sits one input Vgs above a diode, which holds SUM near 0.9 V
@@ -58,6 +58,14 @@ xmgsense sense HTR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=
 xmgref sense NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmgtrip limit sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
+* LOCK-OUT
+* Below the supply range OFF clamps the first stage one Vgs above VSS, near SUM and below its working
+* level, so that SUM stays up and the restart has little of the Miller capacitor to recharge. The PMOS
+* lifts GATE against both sinks, with NB at VDD from the bias start-up, down to about 1.4 V of supply.
+xmoff first OFF fclamp VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
+xmoffd fclamp fclamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
+xmoffg GATE OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+
 * ISOLATED WELLS
 * The deep n-well sits at NB, which is quiet and above SUM, because at VDD its junction would put supply
 * ripple into SUM. Each well is its junction capacitance at 0.3 V reverse (120 um^2, 56 um), since the
@@ -82,4 +90,5 @@ cw12 limit VSS 10f
 cw13 capped VSS 5f
 cw14 sense VSS 10f
 cw15 sinkgate VSS 5f
+cw16 fclamp VSS 2f
 .ends aw_ea

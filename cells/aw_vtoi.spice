@@ -1,6 +1,6 @@
 * V-to-I converter with cascoded outputs and soft start
 
-.subckt aw_vtoi VDD VSS VCTRL PB NB PC ICTRL IUNIT
+.subckt aw_vtoi VDD VSS VCTRL PB NB PC ICTRL IUNIT OFF OFFB GATE
 
 * OP-AMP
 * PMOS pair in its own n-well, since VCTRL goes down to 0.3 V
@@ -59,25 +59,30 @@ xmuc4 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps
 
 * CONTROL OUTPUT
 * three units, Ictrl = 3 IU/8, since the core's squarer runs at IB = IU/3
-xmc1 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+* One unit bypasses the soft start. After a lock-out it walks GATE down from VDD at a third of the
+* full slew, so that the loop first closes at a third of its power and the shunt then releases the rest.
+xmc1 ncreep drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+xmscreep ncreep OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* cascodes at the IU cascodes' current density
+xmccreep ICTRL PC ncreep VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2
 xmc2 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
 xmc3 nc drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
-* cascode w=15, 3/8 of the IU cascodes' width, so that both sit at one current density
-xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=9 as=9 pd=31.2 ps=31.2
+xmcc ICTRL PC nc VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * SOFT START
-* While the supply rises, xch feeds its slew current into the diode xmh, and the shunt xms, forty times
-* its size, pulls nc down and cuts off the control cascode. Once the supply is flat, xmd discharges hold
-* and the shunt current decays with a time constant of n Ut Ch / I(xmd), about 1.7 us.
-* The hold lasts only while the supply rises faster than about 0.07 V/us.
-xmh hold hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* While the supply rises, xch feeds its slew current into the diode xmh, and the shunt xms, four hundred
+* times its W/L, pulls nc down and cuts off two of the three control units. A lock-out holds hold up as
+* well. Hold then waits until the driver conducts: a sense device on GATE, a seven-hundredth of a driver
+* unit, discharges it with about 70 nA at 1 mW, and the shunt current decays over a few microseconds
+* while the loop is already closed. Where the driver never conducts, xmh alone lets hold fall.
+xmh hold hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xms nc hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xch VDD hold sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* sink of 38 nA, taken from PB since small PMOS devices there spread less over the corners than NB
-xmr1 ref PB refm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
-xmr2 refm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
-xmrd ref ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmd hold ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmgs gsense GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.02 ps=2.02
+xmgsd gsense gsense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmgsm hold gsense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* below the supply range OFFB holds the shunt on with a few uA into xmh
+xmoff hold OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * WIRE ESTIMATES
 cw1 tail VSS 10f
@@ -88,9 +93,9 @@ cw5 drain VSS 20f
 cw6 ni VSS 10f
 cw7 nu VSS 10f
 cw8 nc VSS 10f
+cw14 ncreep VSS 5f
+cw15 gsense VSS 5f
 cw9 hold VSS 10f
 cw10 ICTRL VSS 20f
 cw11 IUNIT VSS 20f
-cw12 ref VSS 5f
-cw13 refm VSS 5f
 .ends aw_vtoi

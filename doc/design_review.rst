@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,78 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The plan still gave the power equation, the spread figures and Rc for IB = IU/2, and Rc was centred for the old squarer error.
      - The plan was corrected. Rc is now 54.7 kOhm, which puts code 32 at 1.023 mW at tt, the middle of the trim's reach.
      - row function; rows untrimmed and trimmed
+   * - A5 / R6-1
+     - high
+     - A replica of the stack top that trips at 3/4 of its unit current trips 0.2 V below the target (2.12 V at tt with 75 kOhm of margin), because both feed devices are deep in triode by then and the margin shrinks with the current.
+     - The replica was dropped. aw_uvlo compares the supply with a bandgap-referenced threshold instead.
+     - row uvlo_trip at every corner
+   * - R6-2
+     - high
+     - No margin resistor meets both the trip and the release window, since the stack top moves 0.21 V from fast to slow while the window is 0.27 V, and at 2 mW the part stays off at 2.7 V.
+     - A fixed threshold, because the core's own 1% and 1.1 times points move by less than 0.1 V over the corners.
+     - rows uvlo_trip and uvlo_release
+   * - R6-3
+     - high
+     - A weak pull-up on DET cannot hold OFF high below 1.5 to 1.8 V, where the driver can already pass more than 1.1 times its power.
+     - A MiM capacitor from DET to VDD lifts DET with a rising supply, and a keeper holds it while OFF is high.
+     - row uvlo_default (OFF within 10% of VDD from 1.3 V to the release)
+   * - R6-4
+     - high
+     - An always-on pull-up leaves a release margin of 3 to 9% of the unit current, so some parts would never release.
+     - The keeper conducts only while OFF is high, and its source is a hundredth of a PB unit.
+     - row uvlo_release; rows function and startup
+   * - R6-5
+     - medium
+     - An NMOS follower cannot lift hold above the shunt's threshold at slow.
+     - A PMOS from VDD into hold, gated by OFFB.
+     - rows ramp_peak and dip_peak
+   * - R6-6
+     - medium
+     - After release the Miller capacitor must be recharged by about 14 pC before GATE leaves VDD, which takes longer than the soft start lasts, so the loop closes on a full step of Ictrl.
+     - One Ictrl unit bypasses the soft start and walks GATE down, and the soft start now releases the other two units only once a sense device on GATE shows that the driver conducts.
+     - rows startup_peak, ramp_peak and dip_peak
+   * - R6-7
+     - low
+     - The plan gave two different figures for the highest stack at slow.
+     - None needed once the replica was dropped.
+     - none
+   * - R6-8
+     - low
+     - The rows allow 1.1 times the regulated power and run at 1 kOhm only, while 0.5 kOhm is the worst load for a driver that is fully on.
+     - The rows keep 1.1 times, as the plan states for every ramp and dip. The ramp and dip benches take the heater as a parameter.
+     - rows ramp_peak and dip_peak at 1 kOhm
+   * - R7-1
+     - high
+     - A pull-up at a tenth of the tail, on whenever the bias is up, acts as a comparator offset and moves the release to 2.66 to 3.07 V, so at slow the part never starts from a 10 us ramp to 2.7 V.
+     - The keeper is switched by OFFB and sized at a hundredth of a PB unit. R1 and R2 were centred from runs of the whole block.
+     - rows uvlo_release, startup and startup_peak
+   * - R7-2
+     - medium
+     - 1 mV at a pair gate moves the trip by 21 mV of supply and 1 mV at a load gate by 14 mV, which gives a trip sigma near 50 mV against a window of about 100 mV either way.
+     - Pair and loads of 80 um^2 each. The trip is not yet a mismatch row, since the rows of the lock-out run at the corners only.
+     - rows uvlo_trip and uvlo_release at the corners
+   * - R7-3
+     - medium
+     - In a 10 us ramp the release lags its DC value by 100 to 120 mV.
+     - The tail is a whole PB unit, and the start-up from a 10 us ramp to 2.7 V is held by its own rows.
+     - rows startup and startup_peak
+   * - R7-4
+     - medium
+     - The restart after a lock-out bypasses the soft start, as in R6-6.
+     - As for R6-6, and the first stage is clamped one Vgs above VSS so that SUM stays at its working level.
+     - rows startup_peak, ramp_peak and dip_peak
+   * - R7-5
+     - low
+     - The plan asked for power at or below its regulated value during a dip, while its benches allow 1.1 times.
+     - The rows hold 1.1 times.
+     - rows ramp_peak and dip_peak
+   * - R7-6
+     - low
+     - Shorting 2% of the divider gives 38 to 43 mV of hysteresis, not 50 mV.
+     - 10 kOhm shorted by a switch of a few hundred Ohm. The keeper adds to it, for about 90 mV in all.
+     - rows uvlo_trip and uvlo_release
+   * - R7-7
+     - low
+     - A long pair leaves its tail short of headroom near 2.35 V at ss and 0 C.
+     - A short, wide pair (w=40 l=2) with its bodies at the common source.
+     - row uvlo_trip at slow
