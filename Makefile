@@ -3,9 +3,10 @@ CONFIG = signoff/answatt.toml
 CROSSINGS = crossings/answatt.toml
 CROSSING_CORNERS = slow_cold,fast_hot_low_vdd,ss_res_low,ff_res_high
 LAYOUT_CONFIG = signoff/aw_tlcore.toml
+SWEEPS = model/sweeps.toml
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout signoff demo crossings mismatch
+.PHONY: check test layout signoff demo crossings mismatch sweeps
 
 check: test layout signoff
 
@@ -55,3 +56,16 @@ mismatch: layout
 	mv build/mismatch.log build/mismatch/sim.log
 	mv build/mismatch.commit build/mismatch/commit
 	$(PYTHON) benches/spread.py build/mismatch/spec/values.csv | tee build/mismatch/spread.txt
+
+# MODEL SWEEPS
+# Block simulations at each corner, then the Verilog-A model alone over load, supply and temperature,
+# into build/sweeps/sweeps.csv. The summary names the commit under test.
+sweeps: SHELL = /bin/bash
+sweeps: layout
+	rm -rf build/sweeps
+	mkdir -p build/sweeps
+	git describe --always --dirty > build/sweeps/commit
+	signoff sim $(SWEEPS) model_blocks --corner tt,slow,fast --out build/sweeps/blocks \
+	  2>&1 | tee build/sweeps/blocks.log; (( PIPESTATUS[0] == 0 ))
+	$(PYTHON) benches/model.py sweeps build/sweeps/blocks build/sweeps | tee build/sweeps/summary.txt; \
+	  (( PIPESTATUS[0] == 0 ))
