@@ -28,10 +28,10 @@ MIDDLE_CODE = 32
 
 # Block grids
 SENSE_HTR = (0.6, 1.6, 0.125)
-SENSE_GATE_BELOW_VDD = (2.0, 1.0, 0.1)
+SENSE_GATE_TO_VDD = (-2.0, -1.0, 0.125)
 CONVEYOR_HTR = (0.45, 1.75, 0.05)
 VTOI_CONTROL = (0.25, 0.95, 0.025)
-EA_SUM_A = (-20e-9, 20e-9, 0.2e-9)
+EA_SUM_NA = (-20.0, 20.0, 0.25)
 CORE_RATIO = (-1.2, 1.2, 0.1)
 CORE_SCALES = (0.95, 1.0, 1.05)
 CORE_LEVELS = (0.45, 1.5, 0.05)
@@ -337,10 +337,10 @@ def core_at(parameters, u, s=0.0, li=0.0):
 
 # SUPPLY AND TEMPERATURE
 
-def operating_figures(parameters, iu):
-    # each block's figure at the 1 kOhm operating point, whose factors the model scales, the core's
-    # at the IU of the reference condition
-    u = math.log(parameters["rref32_ohm"] / (parameters["sense_n0"] * R_REF_OHM))
+def operating_figures(parameters, iu, u):
+    # Each block's figure at the 1 kOhm operating point, whose factors the model scales. The core's is
+    # taken at the reference condition's IU and ln(IX/IY), since the model feeds it the currents that
+    # the other blocks set at each condition.
     return {"rref": parameters["rref32_ohm"], "sense": parameters["sense_n0"], "conv": parameters["conv_g0"],
             "vtoi_u": parameters["vtoi_u0"], "vtoi_c": parameters["vtoi_c0"],
             "core": core_at(parameters, u, li=math.log(iu / parameters["core_iu_ref"])),
@@ -379,10 +379,11 @@ def combine(main, conditions):
     # main: the parameters at the reference condition; conditions: (vdd, temp, parameters) of the others
     model = {name: value for name, value in main.items() if name in MODEL_PARAMETERS}
     iu = main["iu_ref"]
-    reference = operating_figures(main, iu)
-    supplies = [(vdd - main["vref"], operating_figures(p, iu)) for vdd, temp, p in conditions
+    u = math.log(main["rref32_ohm"] / (main["sense_n0"] * R_REF_OHM))
+    reference = operating_figures(main, iu, u)
+    supplies = [(vdd - main["vref"], operating_figures(p, iu, u)) for vdd, temp, p in conditions
                 if abs(temp - main["tref"]) < 1e-9]
-    temperatures = [(temp - main["tref"], operating_figures(p, iu)) for vdd, temp, p in conditions
+    temperatures = [(temp - main["tref"], operating_figures(p, iu, u)) for vdd, temp, p in conditions
                     if abs(vdd - main["vref"]) < 1e-9]
     if supplies:
         model.update(factors(reference, supplies, "vdd"))
@@ -444,13 +445,13 @@ def rref_deck(head, vdd):
 
 
 def sense_deck(head, vdd, iy, iu, sum_v):
-    low, high, step = SENSE_GATE_BELOW_VDD
+    low, high, step = SENSE_GATE_TO_VDD
     start, stop, htr_step = SENSE_HTR
     body = [
         "* DRIVER AND SENSE",
-        "* HTR is held, and the gate swept at each V(HTR) for the heater current of 1 mW.",
+        "* HTR is held, and the gate swept from VDD at each V(HTR) for the heater current of 1 mW.",
         "vhtr htr 0 1",
-        f"vgate gate 0 {vdd - 1.4:g}",
+        "vgate gate vdd -1.4",
         "xdriver vdd gate htr sns aw_driver",
         "xsense vdd 0 htr sns ixs pb nb pc nc aw_sense",
         "vix ixs ix 0",
@@ -462,26 +463,28 @@ def sense_deck(head, vdd, iy, iu, sum_v):
         f"vsum iout 0 {sum_v:.6g}",
         "",
     ]
-    steps = [f"dc vgate {vdd - low:.6g} {vdd - high:.6g} {step:g} vhtr {start:g} {stop:g} {htr_step:g}",
+    steps = [f"dc vgate {low:g} {high:g} {step:g} vhtr {start:g} {stop:g} {htr_step:g}",
              "let htr = v(htr)", "let gate = v(gate)", "let heater = i(vhtr)", "let sense = i(vix)",
              "wrdata sense.txt htr gate heater sense"]
-    rows = points(vdd - low, vdd - high, step) * points(start, stop, htr_step)
+    rows = points(low, high, step) * points(start, stop, htr_step)
     return head + "\n".join(body) + "\n" + control(steps), rows
 
 
 def ea_deck(head):
-    start, stop, step = EA_SUM_A
+    start, stop, step = EA_SUM_NA
     body = [
         "* ERROR AMPLIFIER",
-        "* SUM takes the net current of Ictrl and IOUT, GATE drives the driver, and HTR and SNS sit at 1 V.",
+        "* SUM takes the net current of Ictrl and IOUT in nA, GATE drives the driver, and HTR and SNS",
+        "* sit at 1 V.",
         "vhtr htr 0 1",
         "vsns sns 0 1",
-        "isum 0 sum dc 0",
+        "vnet net 0 0",
+        "bsum 0 sum i = v(net) * 1e-9",
         "xea vdd 0 sum htr gate pb nb aw_ea",
         "xdriver vdd gate htr sns aw_driver",
         "",
     ]
-    steps = [f"dc isum {start:g} {stop:g} {step:g}", "let gate = v(gate)", "let sum = v(sum)",
+    steps = [f"dc vnet {start:g} {stop:g} {step:g}", "let gate = v(gate)", "let sum = v(sum)",
              "wrdata ea.txt gate sum"]
     return head + "\n".join(body) + "\n" + control(steps), points(start, stop, step)
 
@@ -536,18 +539,19 @@ def core_deck(head, iu, u_ref, sum_v):
     low, high, level_step = CORE_LEVELS
     body = [
         "* INPUTS",
-        "* IX and IY follow the swept ln(IX/IY) at the scale s of sqrt(IX IY)/IU. Each source has the",
-        "* 20 MOhm output resistance of a cascoded copy, and ammeters take the currents delivered.",
+        "* IX and IY follow the swept ln(IX/IY) at the scale s of sqrt(IX IY)/IU, and all three the level",
+        "* of IU. Each source has the 20 MOhm output resistance of a cascoded copy, and ammeters take the",
+        "* currents delivered.",
         "vratio ratio 0 0",
         "vscale scale 0 1",
-        f"vlevel level 0 {iu * 1e6:.6g}",
-        "bix vdd ixs i = v(level) * 1e-6 * v(scale) * exp(v(ratio) / 2)",
+        "vlevel level 0 1",
+        f"bix vdd ixs i = v(level) * {iu:.6g} * v(scale) * exp(v(ratio) / 2)",
         "rix vdd ixs 20meg",
         "vix ixs ix 0",
-        "biy vdd iys i = v(level) * 1e-6 * v(scale) * exp(-v(ratio) / 2)",
+        f"biy vdd iys i = v(level) * {iu:.6g} * v(scale) * exp(-v(ratio) / 2)",
         "riy vdd iys 20meg",
         "viy iys iy 0",
-        "biu vdd ius i = v(level) * 1e-6",
+        f"biu vdd ius i = v(level) * {iu:.6g}",
         "riu vdd ius 20meg",
         "viu ius iu 0",
         "",
@@ -564,10 +568,10 @@ def core_deck(head, iu, u_ref, sum_v):
                   "let x = i(vix)", "let y = i(viy)", "let unit = i(viu)", "let out = i(viout)",
                   f"wrdata core_scale{index}.txt x y unit out"]
     steps += ["alter vscale dc = 1", f"alter vratio dc = {u_ref:.6g}",
-              f"dc vlevel {low * iu * 1e6:.6g} {high * iu * 1e6:.6g} {level_step * iu * 1e6:.6g}",
+              f"dc vlevel {low:g} {high:g} {level_step:g}",
               "let x = i(vix)", "let y = i(viy)", "let unit = i(viu)", "let out = i(viout)",
               "wrdata core_level.txt x y unit out"]
-    rows = points(low * iu * 1e6, high * iu * 1e6, level_step * iu * 1e6)
+    rows = points(low, high, level_step)
     return head + "\n".join(body) + "\n" + control(steps), points(start, stop, step), rows
 
 
@@ -608,7 +612,7 @@ def extract(directory, header, netlist, vdd, temperature, level_iu=None):
     deck, rows = ea_deck(head("error amplifier"))
     run_block(folder, "ea", deck, temperature, ["ea.txt"])
     table = read_table(folder / "ea.txt", ("gate", "sum"), rows)
-    parameters.update(ea_parameters(table["sweep"], table["gate"], table["sum"], parameters["gate_v"]))
+    parameters.update(ea_parameters(table["sweep"] * 1e-9, table["gate"], table["sum"], parameters["gate_v"]))
 
     # V-to-I converter
     deck, rows = vtoi_deck(head("V-to-I converter"), ix, iy, parameters["sum_v"])
