@@ -8,10 +8,16 @@
 //   IU = ku VCTRL / Rc        aw_vtoi, Ictrl = kc (3/8) IU
 //   IOUT = f 3 IX IY / (8 IU) aw_tlcore, f against ln(IX/IY), sqrt(IX IY)/IU and IU
 //   Iea = Ictrl - IOUT        the current that aw_ea takes at SUM to hold its gate at the driver's
-// Every parameter is taken from block simulations at the reference supply vref and temperature tref.
-// Each block's figure then follows the supply and the temperature by its own quadratic factor,
-// which the block simulations set at the 1 kOhm operating point: Rref, N, g, ku, kc and f scale by
-// (1 + l1 dV + l2 dV^2)(1 + t1 dT + t2 dT^2), and Iea adds l1 dV + l2 dV^2 + t1 dT + t2 dT^2.
+// Every shape (N over V(HTR), g over V(HTR), ku and kc over VCTRL, f over its three inputs) comes
+// from block simulations at the reference supply vref and temperature tref, the corner's own.
+//
+// Supply and temperature move each block by a factor of its own, set by block simulations of the
+// same benches at other supplies (2.7 to 3.6 V) and temperatures (0, 27 and 70 C) at the 1 kOhm
+// operating point. Rref, N, g, ku, kc and f scale by (1 + l1 dV + l2 dV^2)(1 + t1 dT + t2 dT^2),
+// with dV = VDD - vref and dT the temperature less tref, and Iea adds l1 dV + l2 dV^2 + t1 dT + t2 dT^2.
+// The temperature terms thus carry Rref's and Rc's drift, the sense ratio's, the conveyor's and the
+// core's, and the core also follows the change of IU that Rc's drift brings through its level terms.
+// With every factor at 0 the model holds at the reference condition alone, as the model bench uses it.
 
 module answatt_va(VDD, VSS, HTR, VCTRL, T0, T1, T2, T3, T4, T5);
     inout VDD, VSS, HTR;
