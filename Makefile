@@ -59,13 +59,14 @@ mismatch: layout
 
 # MODEL SWEEPS
 # Block simulations at each corner, then the Verilog-A model alone over load, supply and temperature,
-# into build/sweeps/sweeps.csv. The summary names the commit under test.
+# into build/sweeps/sweeps.csv. The summary names the commit under test. The corners run one at a
+# time, since the machine is shared.
 sweeps: SHELL = /bin/bash
 sweeps: layout
 	rm -rf build/sweeps
 	mkdir -p build/sweeps
 	git describe --always --dirty > build/sweeps/commit
-	signoff sim $(SWEEPS) model_blocks --corner tt,slow,fast --out build/sweeps/blocks \
+	signoff sim $(SWEEPS) model_blocks --corner tt,slow,fast -j 1 --out build/sweeps/blocks \
 	  2>&1 | tee build/sweeps/blocks.log; (( PIPESTATUS[0] == 0 ))
 	$(PYTHON) benches/model.py sweeps build/sweeps/blocks build/sweeps | tee build/sweeps/summary.txt; \
 	  (( PIPESTATUS[0] == 0 ))
