@@ -156,6 +156,13 @@ def test_model_solves_the_loop_against_load(tmp_path, osdi):
     assert abs(powers[0] / powers[-1] - 1) > 0.02
 
 
+def test_model_uses_continuous_time_constructs_only():
+    # OpenVAF compiles these event and delay functions, and gets them wrong
+    text = re.sub(r"//.*", "", model.SOURCE.read_text())
+    for name in ("cross", "above", "timer", "transition", "idtmod", "absdelay", "last_crossing", "@"):
+        assert not re.search(rf"(?<![\w$]){re.escape(name)}(?!\w)", text), name
+
+
 def test_model_card_needs_every_block_parameter():
     parameters = dict(IDEAL)
     del parameters["core_u3"]
