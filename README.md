@@ -55,9 +55,13 @@ layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators
 
 The extraction carries each isolated well's capacitance to the deep n-well as Magic's overlap capacitance, which is about half of the kit's junction capacitance at the wells' bias. The kit's well diode itself is not placed, because it stalls ngspice (see the note on the well diodes and the operating point).
 
+## Model
+
+model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current source into HTR that gives heater power against heater resistance, supply, temperature, trim code and VCTRL by the equation above, with a term for each block's error. Every parameter comes from block simulations at the same corner on the same netlists, the extracted core among them (benches/model.py). The bench `model` compares it with the transistors over the load range at the 27 C trim code, and `make sweeps` writes the model's power over load, supply and temperature at tt, slow and fast to build/sweeps/sweeps.csv (see the note on the Verilog-A model).
+
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit a02931e. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The model does not exist yet, so no figure comes from it. Each cell gives the worst value at that corner.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit a02931e. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The rows model and model_speed are not from that run: they come from `signoff sim signoff/answatt.toml model` at each corner on commit 1c3b419, which compares the Verilog-A model with the same whole circuit on the extracted core (see the note on the Verilog-A model). Each cell gives the worst value at that corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -79,11 +83,12 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | short_current (mA, 10 Ohm heater) | at most 3 | 2.29 | 2.31 | 2.43 | met |
-| model (%) | at most 1 | | | | not built, pending |
+| model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.017 | 0.018 | 0.047 | met |
+| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 190 | 202 | 140 | met |
 | setpoint_range (%, stretch) | at most 3 | 5.10 | 4.73 | 5.86 | missed, pending |
 | core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.21 | 0.37 | 0.06 | met |
 
-The four recovery rows and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. That run ends SIGNOFF PASS. The whole-circuit run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the model and the two planted faults in circuits). The pending list also records the spread before trim against its design target (a 4% sigma over 100 seeds with every CI seed within -9 to +13.6%, against 5.67% and one CI seed at -9.17% now, see the note on the spread before trim) and the crossings that fall outside the trim's reach.
+The four recovery rows, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. That run ends SIGNOFF PASS. The whole-circuit run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the two planted faults in circuits). The pending list also records the spread before trim against its design target (a 4% sigma over 100 seeds with every CI seed within -9 to +13.6%, against 5.67% and one CI seed at -9.17% now, see the note on the spread before trim) and the crossings that fall outside the trim's reach.
 
 ## Getting started
 
@@ -93,9 +98,10 @@ make check       # pytest, the core's layout, then signoff run on signoff/answat
 make layout      # the drawn core into build/gds
 make mismatch    # 100 seeds at tt before and after trim, outside CI
 make crossings   # the crossings of the specification's ranges, outside CI
+make sweeps      # the model's block simulations at each corner, then the model's power over load, supply and temperature, outside CI
 ```
 
-They need ngspice, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
+They need ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
 
 ## Layout of the repository
 
@@ -106,6 +112,7 @@ They need ngspice, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy 
 | trim/ | trim.py, the production trim (binary search from the MSB, then the closer neighbour) |
 | layout/ | the Magic script that draws aw_tlcore |
 | crossings/ | the configuration of the crossing runs and the substrate-current bench |
-| tests/ | pytest cases for trim.py and the figure scripts, and the planted faults |
+| model/ | the Verilog-A model of the whole IP and the configuration of its sweeps |
+| tests/ | pytest cases for trim.py, the figure scripts and the model bench, and the planted faults |
 | signoff/ | the sign-off configurations of the whole circuit and the drawn core, the locked limits and corners, and the pending list |
 | doc/ | the design review table and the notes on design failures |
