@@ -38,6 +38,9 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
+* the operating point comes from a 60 us power-up transient, as the circuit starts itself through
+* its lock-out and soft start
+optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * i(vsense) * 1e3
 let bias_mv = v(xbias.src) * 1e3

@@ -47,6 +47,9 @@ xdy2 iy2 iy2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41
 
 .control
 set num_threads=1
+* the operating point comes from a 60 us power-up transient, as the circuit starts itself through
+* its lock-out and soft start
+optran 0 0 0 20n 60u 10u
 op
 let p_op_mw = v(htr) * v(htr) / 1k * 1e3
 let p2_op_mw = v(htr2) * i(vripple) * 1e3
