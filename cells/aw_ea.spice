@@ -53,10 +53,25 @@ xmcancel capped limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6
 xmcap mirror NB capped VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * GUARD
-* sense falls once HTR is within one PMOS threshold of VDD, and the trip device then drives the clamp
-xmgsense sense HTR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
-xmgref sense NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmgtrip limit sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* A linear clamp on HTR through the loop's own input. The guard conducts once HTR passes gref by one
+* Vsg, near VDD - 0.9 V, and its copy sunk from SUM reads as excess power. While it conducts it loads
+* HTR with its gm, so an open heater leaves the Miller pole as the guard loop's only low pole.
+* two diodes at a quarter of the guard's current density put its level about 0.1 V above one Vsg
+xmgup gmid gmid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=18 as=18 pd=61.2 ps=61.2
+xmglow gref gref gmid gmid sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=18 as=18 pd=61.2 ps=61.2
+xmgref gref NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* near weak inversion at the 30 uA it carries with the heater open, so the level moves little with Ictrl
+xmguard gdrain gref HTR HTR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=120 as=120 pd=401.2 ps=401.2
+* 8:1 down keeps the guard loop's crossover near 1 MHz
+xmgd1 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd2 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd3 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd4 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd5 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd6 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd7 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgd8 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+xmgcopy SUM gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
 
 * LOCK-OUT
 * Below the supply range OFF clamps the first stage one Vgs above VSS, near SUM and below its working
@@ -88,7 +103,9 @@ cw10 cascode VSS 5f
 cw11 zero VSS 10f
 cw12 limit VSS 10f
 cw13 capped VSS 5f
-cw14 sense VSS 10f
+cw14 gref VSS 10f
 cw15 sinkgate VSS 5f
 cw16 fclamp VSS 2f
+cw17 gmid VSS 5f
+cw18 gdrain VSS 10f
 .ends aw_ea

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design (RV5 and RV6 are still open in signoff/pending). The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design. The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7. The linear heater guard, A6, was reviewed by one more reviewer with the requirements and the changed plan alone, who found R8-1 to R8-4. That review came after a first linear guard had been tried in simulation and dropped (see the note on the heater guard with an open heater), and before the guard that was built.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,28 @@ The architecture was reviewed before design work by reviewers who had no part in
      - A long pair leaves its tail short of headroom near 2.35 V at ss and 0 C.
      - A short, wide pair (w=40 l=2) with its bodies at the common source.
      - row uvlo_trip at slow
+   * - RV6
+     - medium
+     - With the heater open (1 MOhm), the comparator guard turned the driver off, HTR fell through the heater, the guard let go, and HTR swung between 1.18 and 3.31 V at tt with a period near 4 us.
+     - A6. The guard is a linear clamp that sinks an 8:1 copy of its current from SUM, and loads HTR with its gm while it conducts, so the Miller pole is the guard loop's only low pole.
+     - recovery bench (row open_heater), guard bench (row guard_margin)
+   * - R8-1
+     - high
+     - The plan put the guard's hold current at 16 uA and its margin there. The hold current is a multiple of Ictrl, so it follows the setting, and a guard in square law raises its level by its overdrive as the current grows.
+     - The guard device is w=200 l=1, near weak inversion at the 30 uA it carries at 1 mW, and the 8:1 mirror keeps the crossover near 1 MHz. The level moves by about 70 mV from VCTRL = 0.30 to 0.85 V.
+     - guard bench at VCTRL = 0.30, 0.60 and 0.85 V at every corner (row guard_margin)
+   * - R8-2
+     - medium
+     - The plan took the open-heater Ictrl as the soft start's bypass unit alone, while the lock-out re-arms the soft start only below the supply range.
+     - The lock-out is unchanged, and the guard holds against the full Ictrl.
+     - recovery bench (rows open_heater and recovery_open)
+   * - R8-3
+     - medium
+     - No bench showed the margin of the guard loop, and a row on the settled swing would pass a loop that rings.
+     - A guard bench breaks the loop at GATE with the heater at 1 MOhm, at three settings. A true open is not simulated, since the 1 MOhm adds 1 uS against the guard's 0.5 to 1 mS.
+     - row guard_margin (45 degrees)
+   * - R8-4
+     - low
+     - The guard's level leaves less room above the 2.2 kOhm point at slow than the plan said, and the load step at the ss_res_low crossing may reach it.
+     - The 2.2 kOhm point at slow moves by 0.3%. The step bench at ss_res_low is in the note on the heater guard.
+     - row flatness_wide; step bench at ss_res_low (outside CI)
