@@ -6,7 +6,7 @@ LAYOUT_CONFIG = signoff/aw_tlcore.toml
 SWEEPS = model/sweeps.toml
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test layout signoff demo crossings mismatch sweeps
+.PHONY: check test layout signoff demo crossings mismatch sweeps datasheet
 
 check: test layout signoff
 
@@ -70,3 +70,22 @@ sweeps: layout
 	  2>&1 | tee build/sweeps/blocks.log; (( PIPESTATUS[0] == 0 ))
 	$(PYTHON) benches/model.py sweeps build/sweeps/blocks build/sweeps | tee build/sweeps/summary.txt; \
 	  (( PIPESTATUS[0] == 0 ))
+
+# DATASHEET PLOTS
+# The benches at each corner and the trim over 20 seeds, then the plots into doc/datasheet from those
+# runs and from the model sweeps, outside CI. The plots are drawn when a row is missed, and the target
+# then fails.
+datasheet: SHELL = /bin/bash
+datasheet: layout
+	@if [ ! -s build/sweeps/sweeps.csv ]; then \
+	  echo "datasheet: build/sweeps/sweeps.csv is missing, make sweeps writes it" >&2; exit 1; fi
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	git describe --always --dirty > build/datasheet/commit
+	status=0; \
+	signoff sim $(CONFIG) loadcurve function step loop psrr --corner tt,slow,fast -j 3 \
+	  --out build/datasheet/benches 2>&1 | tee build/datasheet/benches.log; (( PIPESTATUS[0] )) && status=1; \
+	signoff sim $(CONFIG) trim --corner tt --samples 20 -j 3 \
+	  --out build/datasheet/trim 2>&1 | tee build/datasheet/trim.log; (( PIPESTATUS[0] )) && status=1; \
+	$(PYTHON) doc/datasheet_plots.py build/datasheet build/sweeps doc/datasheet || status=1; \
+	exit $$status
