@@ -300,5 +300,5 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - R8-4
      - low
      - The guard's level leaves less room above the 2.2 kOhm point at slow than the plan said, and the load step at the ss_res_low crossing may reach it.
-     - The 2.2 kOhm point at slow moves by 0.3%. The step bench at ss_res_low is in the note on the heater guard.
+     - The reference diodes run at a sixteenth of the guard's current density, which lifts the level to about VDD - 0.8 V and keeps flatness_wide at slow at 0.89%. The step bench at ss_res_low is in the note on the heater guard.
      - row flatness_wide; step bench at ss_res_low (outside CI)

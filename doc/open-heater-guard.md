@@ -11,25 +11,25 @@ A linear guard through the same path did not help. It acted on the first stage t
 ## Fix
 The guard is now a linear clamp that acts through the loop's own input (A6 in the design review).
 
-- Two PMOS diodes in series set gref two Vsg below VDD. A wide PMOS guard device, with its source and n-well at HTR and its gate at gref, conducts once HTR passes about VDD - 0.9 V.
+- Two PMOS diodes in series set gref two Vsg below VDD. A wide PMOS guard device, with its source and n-well at HTR and its gate at gref, conducts once HTR passes about VDD - 0.8 V (VDD - 0.66 to VDD - 0.93 V over the corners and settings).
 - Its current goes into an 8:1 NMOS mirror whose copy is sunk from SUM. aw_ea reads that copy as excess power and raises GATE. With the heater open the loop settles where the copy equals Ictrl.
 - While it conducts, the guard loads HTR with its own gm. The heater node's pole then lies above the crossover, and aw_ea's Miller integrator is the guard loop's only low pole.
-- The guard runs near weak inversion, and the diodes at a quarter of its current density, so its level moves by only about 70 mV from the lowest to the highest setting.
+- The guard runs near weak inversion, so its level moves by only about 70 mV from the lowest to the highest setting. The diodes run at a sixteenth of its current density. At a quarter, the level sat 0.13 V lower, and at the trimmed code the guard's leakage at 2.2 kOhm moved flatness_wide at slow from 0.88 to 1.67% (CI run of f4188cf).
 
 The recovery bench keeps the heater open for 50 us and measures the last 10 us. HTR, left high by the open, can only fall through the open heater itself, and the longer interval keeps the row to the held state.
 
 ## Results
-Schematic core, `signoff sim` on the tree of this change, 1 kOhm before the open, code 32.
+`signoff sim` of the recovery, guard and flatness benches on the tree of this change, with the extracted core, 1 kOhm before the open, code 32 (flatness at the trimmed code).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| HTR peak to peak, last 10 us open (V) | 0.024 | 0.018 | 0.014 |
-| HTR held with the heater open (V) | 2.37 | 1.70 | 2.76 |
-| guard loop margin, VCTRL 0.30 to 0.85 V (deg) | 91.6 to 107 | 94.8 to 109 | 90.5 to 105 |
-| guard loop crossover, VCTRL 0.30 to 0.85 V (MHz) | 0.55 to 2.38 | 0.47 to 1.68 | 0.66 to 2.40 |
-| power at 2.2 kOhm (mW) | 1.020 | 0.939 | 1.123 |
+| HTR peak to peak, last 10 us open (V) | 0.024 | 0.018 | 0.015 |
+| HTR held with the heater open (V) | 2.51 | 1.82 | 2.92 |
+| guard loop margin, VCTRL 0.30 to 0.85 V (deg) | 93.1 to 107 | 92.4 to 109 | 87.1 to 104 |
+| guard loop crossover, VCTRL 0.30 to 0.85 V (MHz) | 0.60 to 2.28 | 0.43 to 2.04 | 0.56 to 2.08 |
+| flatness_wide at the trimmed code (%) | | 0.89 | 0.97 |
 
-Before the change the 2.2 kOhm point read 0.942 mW at slow. The extracted core's figures are in the README's results table.
+The extracted core's figures over all rows are in the README's results table.
 
 ## At the ss_res_low crossing
-The review asked whether the load step reaches the guard where passives run low against slow transistors (2.7 V, 0 C, res and cap low, code 32). We ran the step and recovery benches there once, outside CI, on the schematic core. The step settled in 0.73 us, and HTR held with 0.016 V peak to peak in the open interval. The recovery rows read 1.26 mW there, the untrimmed power of that crossing at code 32 (see the note on crossing runs), and the shorted heater drew 3.24 mA against the project's 3 mA, because the clamp's threshold is a Vgs over a poly resistor that runs low there. That case is listed in signoff/pending.
+The review asked whether the load step reaches the guard where passives run low against slow transistors (2.7 V, 0 C, res and cap low, code 32). We ran the step and recovery benches there once, outside CI, with the extracted core and diodes at a quarter of the guard's density. The step settled in 0.73 us, and HTR held with 0.016 V peak to peak in the open interval. The recovery rows read 1.26 mW there, the untrimmed power of that crossing at code 32 (see the note on crossing runs), and the shorted heater drew 3.24 mA against the project's 3 mA, because the clamp's threshold is a Vgs over a poly resistor that runs low there. That case is listed in signoff/pending.
