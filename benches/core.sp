@@ -9,14 +9,18 @@ rsupply supply vdd 1
 
 * INPUT CURRENTS
 * IX = I/100 and IY = V/86.6 kOhm at 1 mW, and IU = IG in steady state. Each source has the 20 MOhm
-* output resistance of a cascoded copy.
+* output resistance of a cascoded copy, which adds about 0.1 uA, so the ratios take the currents
+* delivered through the meters rather than the sources' set values.
 .param iu = 10.753u
-iix vdd ix dc 10.0u
-rix vdd ix 20meg
-iiy vdd iy dc 11.547u
-riy vdd iy 20meg
-iiu vdd iu dc {iu}
-riu vdd iu 20meg
+iix vdd ixs dc 10.0u
+rix vdd ixs 20meg
+vix ixs ix 0
+iiy vdd iys dc 11.547u
+riy vdd iys 20meg
+viy iys iy 0
+iiu vdd ius dc {iu}
+riu vdd ius 20meg
+viu ius iu 0
 
 * CORE
 xbias vdd 0 pb nb pc nc aw_bias
@@ -37,7 +41,6 @@ cgate gate vdd 3p
 set num_threads=1
 * Vectors made with let live in their own plot, so each point's ratio is kept as a variable.
 * The ratio is 1 for an ideal core, IOUT = 3 IX IY / (8 IU).
-set iu = 10.753u
 op
 let bias_mv = v(xbias.src) * 1e3
 set bias_mv = "$&bias_mv"
@@ -46,19 +49,19 @@ set bias_mv = "$&bias_mv"
 alter iix dc = 10.0u
 alter iiy dc = 11.547u
 op
-let ratio = i(vout) / (3 * 10.0u * 11.547u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set ratio_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 8.165u
 op
-let ratio = i(vout) / (3 * 14.142u * 8.165u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set ratio_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 14.142u
 op
-let ratio = i(vout) / (3 * 8.165u * 14.142u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set ratio_1500 = "$&ratio"
 
 * TRIMMED AT THE RESISTOR CORNERS
@@ -67,37 +70,37 @@ set ratio_1500 = "$&ratio"
 alter iix dc = 10.0u
 alter iiy dc = 13.553u
 op
-let ratio = i(vout) / (3 * 10.0u * 13.553u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set low_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 9.583u
 op
-let ratio = i(vout) / (3 * 14.142u * 9.583u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set low_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 16.599u
 op
-let ratio = i(vout) / (3 * 8.165u * 16.599u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set low_1500 = "$&ratio"
 
 alter iix dc = 10.0u
 alter iiy dc = 10.138u
 op
-let ratio = i(vout) / (3 * 10.0u * 10.138u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set high_1000 = "$&ratio"
 
 alter iix dc = 14.142u
 alter iiy dc = 7.169u
 op
-let ratio = i(vout) / (3 * 14.142u * 7.169u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set high_500 = "$&ratio"
 
 alter iix dc = 8.165u
 alter iiy dc = 12.416u
 op
-let ratio = i(vout) / (3 * 8.165u * 12.416u / (8 * $iu))
+let ratio = i(vout) / (3 * i(vix) * i(viy) / (8 * i(viu)))
 set high_1500 = "$&ratio"
 
 * FIGURES
