@@ -8,6 +8,8 @@ A PMOS driver with a 1:100 sense device feeds the heater. One current conveyor c
 
 with N = 100, Rref = 86.6 kOhm at trim code 32, Rc = 54.7 kOhm, IU = VCTRL / Rc and Ictrl = 3 IU / 8. At VCTRL = 0.600 V an untrimmed part gives 1.023 mW at tt, which places the spread of untrimmed parts in the middle of the trim's reach, and the trim then sets 1 mW.
 
+A supply lock-out holds the driver off below the supply range, a linear guard holds HTR still when the heater is open, and a clamp limits the current into a shorted heater. The [datasheet](doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners, the typical curves and the trim procedure.
+
 ## Block diagram
 
 ```
@@ -43,7 +45,8 @@ with N = 100, Rref = 86.6 kOhm at trim code 32, Rc = 54.7 kOhm, IU = VCTRL / Rc 
 | aw_sense | CCII that holds SNS at V(HTR), sinks the sense current and sources its copy |
 | aw_driver | 100 PMOS units and one sense unit |
 | aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells, drawn in layout/aw_tlcore.tcl |
-| aw_ea | common-gate current input at SUM, Miller stage referred to VDD, HTR guard and GATE clamp |
+| aw_ea | common-gate current input at SUM, Miller stage referred to VDD, linear HTR guard into SUM, GATE clamp, and the lock-out's clamps |
+| aw_uvlo | supply lock-out, a divided supply against a Vbe plus Delta-Vbe threshold, trip near 2.42 V and release near 2.52 V |
 
 The top level cells/answatt.spice only wires these leaves.
 
@@ -61,7 +64,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit a02931e. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The row core_flatness simulates the extracted core alone. The rows model and model_speed are not from that run: they come from `signoff sim signoff/answatt.toml model` at each corner on commit 1c3b419, which compares the Verilog-A model with the same whole circuit on the extracted core (see the note on the Verilog-A model). Each cell gives the worst value at that corner.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit 607f6c1. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its figures come from `signoff sim signoff/aw_tlcore.toml core` at the three corners on the commit after 607f6c1, where the core bench takes the currents delivered through its meters instead of its sources' set values, which moved them from 0.21, 0.37 and 0.06%. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -69,26 +72,35 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | function (mW) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.023 to 1.024 | 0.941 to 0.944 | 1.131 to 1.132 | met |
 | headroom (V) | at most 2.7 | 2.49 | 2.53 | 2.47 | met |
-| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.14 | 0.67 | 0.37 | met |
-| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.33 | 0.87 | 0.98 | met |
-| trimmed (%, 20 seeds) | at most 1 | 0.27 | | | met |
-| untrimmed (%, 20 seeds) | -13 to +17.6 | -9.17 to +13.08 | | | met |
-| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.04 | 5.27 | 4.76 | met |
-| psrr (dB at 100 kHz) | at least 30 | 55.4 | 41.8 | 51.2 | met |
-| quiescent (uA) | at most 400 | 305 | | | met |
-| load_step (us) | at most 2 | 1.15 | 1.50 | 0.77 | met |
-| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.3 | 71.2 | 54.7 | met |
-| inner_loops (deg) | at least 45 | 63.1 | 67.9 | 59.9 | met |
+| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.14 | 0.69 | 0.37 | met |
+| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.33 | 0.89 | 0.97 | met |
+| trimmed (%, 20 seeds) | at most 1 | 0.25 | | | met |
+| untrimmed (%, 20 seeds) | -13 to +17.6 | -7.09 to +9.42 | | | met |
+| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.04 | 5.28 | 4.76 | met |
+| psrr (dB at 100 kHz) | at least 30 | 51.8 | 43.2 | 48.9 | met |
+| quiescent (uA) | at most 400 | 321 | | | met |
+| load_step (us) | at most 2 | 1.15 | 1.50 | 0.76 | met |
+| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.0 | 70.8 | 54.5 | met |
+| inner_loops (deg) | at least 45 | 62.9 | 67.2 | 59.9 | met |
+| model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.015 | 0.022 | 0.045 | met |
+| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 269 | 389 | 288 | met |
+| setpoint_range (%, stretch) | at most 3 | 5.09 | 4.73 | 5.85 | missed, pending |
+| uvlo_trip (V, falling 1 ms ramp) | at least 2.35 | 2.424 | 2.422 | 2.426 | met |
+| uvlo_release (V, rising 1 ms ramp) | at most 2.62 | 2.516 | 2.515 | 2.517 | met |
+| uvlo_default (lowest OFF / VDD from 1.3 V to the release) | at least 0.9 | 1.000 | 1.000 | 1.000 | met |
+| ramp_peak (peak over regulated power, 1 ms ramp from 0 V) | at most 1.1 | 1.0007 | 1.0004 | 1.0005 | met |
+| dip_peak (peak over regulated power, dip to 2.2 V) | at most 1.1 | 1.014 | 1.017 | 1.010 | met |
+| dip_recovery (mW, after the dip) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
+| startup_peak (peak over regulated power, 10 us ramp) | at most 1.1 | 1.000 | 1.000 | 1.000 | met |
 | recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
 | short_current (mA, 10 Ohm heater) | at most 3 | 2.29 | 2.31 | 2.43 | met |
-| model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.017 | 0.018 | 0.047 | met |
-| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 190 | 202 | 140 | met |
-| setpoint_range (%, stretch) | at most 3 | 5.10 | 4.73 | 5.86 | missed, pending |
-| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.21 | 0.37 | 0.06 | met |
+| open_heater (V, HTR peak to peak, heater open) | at most 0.1 | 0.024 | 0.018 | 0.015 | met |
+| guard_margin (deg, guard loop, heater open, VCTRL 0.30 to 0.85 V) | at least 45 | 93.1 | 92.4 | 87.1 | met |
+| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.22 | 0.43 | 0.09 | met |
 
-The four recovery rows, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. That run ends SIGNOFF PASS. The whole-circuit run ends SIGNOFF OPEN: every row that fails is listed in signoff/pending, with its best figure and its reason, together with the parts not built yet (the two planted faults in circuits). The pending list also records the spread before trim against its design target (a 4% sigma over 100 seeds with every CI seed within -9 to +13.6%, against 5.67% and one CI seed at -9.17% now, see the note on the spread before trim) and the crossings that fall outside the trim's reach.
+The rows from uvlo_trip down, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). Both runs end SIGNOFF PASS. signoff/pending still records what no row gates: the stretch row setpoint_range, the spread before trim against its design target (a 4% sigma, against 5.67% over 100 seeds at a02931e and 4.4% over the 20 seeds of this run, see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
 
 ## Getting started
 
@@ -99,9 +111,10 @@ make layout      # the drawn core into build/gds
 make mismatch    # 100 seeds at tt before and after trim, outside CI
 make crossings   # the crossings of the specification's ranges, outside CI
 make sweeps      # the model's block simulations at each corner, then the model's power over load, supply and temperature, outside CI
+make datasheet   # the datasheet's benches at each corner and the trim over 20 seeds, then its plots (needs make sweeps first), outside CI
 ```
 
-They need ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
+They need ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT, Python 3 with NumPy and pytest (and matplotlib for make datasheet), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs `make check` from a clean clone.
 
 ## Layout of the repository
 
@@ -115,4 +128,4 @@ They need ngspice, OpenVAF, Magic and the SKY130 kit under PDK_ROOT, Python 3 wi
 | model/ | the Verilog-A model of the whole IP and the configuration of its sweeps |
 | tests/ | pytest cases for trim.py, the figure scripts and the model bench, and the planted faults |
 | signoff/ | the sign-off configurations of the whole circuit and the drawn core, the locked limits and corners, and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the datasheet and its plots with their script, the design review table and the notes on design failures |
