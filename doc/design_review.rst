@@ -285,7 +285,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - R8-1
      - high
      - The plan put the guard's hold current at 16 uA and its margin there. The hold current is a multiple of Ictrl, so it follows the setting, and a guard in square law raises its level by its overdrive as the current grows.
-     - The guard device is w=200 l=1, near weak inversion at the 30 uA it carries at 1 mW, and the 8:1 mirror keeps the crossover near 1 MHz. The level moves by about 70 mV from VCTRL = 0.30 to 0.85 V.
+     - The guard device is w=200 l=1, near weak inversion at the 30 uA it carries at 1 mW, and the 8:1 mirror keeps the crossover near 1 MHz. The level moves by 70 to 90 mV from VCTRL = 0.30 to 0.85 V.
      - guard bench at VCTRL = 0.30, 0.60 and 0.85 V at every corner (row guard_margin)
    * - R8-2
      - medium
