@@ -690,18 +690,10 @@ def model_card(parameters):
 def model_load_deck(text, code, card, osdi, vdd, temperature):
     # The model runs the flatness deck's own sweep, with its pins at the code and the model in place
     # of the circuit.
-    if not 0 <= code <= trim.LAST_CODE:
-        raise ModelError(f"code {code} is outside 0 to {trim.LAST_CODE}")
-    lines = text.splitlines()
-    found = []
-    for index, line in enumerate(lines):
-        match = re.fullmatch(r"rt(\d) t\1 (?:0|supply) 10k", line.strip())
-        if match:
-            bit = int(match[1])
-            found.append(bit)
-            lines[index] = f"rt{bit} t{bit} {'supply' if code >> bit & 1 else '0'} 10k"
-    if sorted(found) != list(range(BITS)):
-        raise ModelError(f"the load deck sets trim pins {sorted(found)} instead of 0 to {BITS - 1} once each")
+    try:
+        lines = trim.coded_load_lines(text, code)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
     top = ".include cells/answatt.spice"
     if lines.count(top) != 1 or lines.count(".control") != 1:
         raise ModelError("the load deck does not include the top level once and hold one control section")

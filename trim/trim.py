@@ -175,9 +175,8 @@ def run_ngspice(directory, name, text):
 
 # LOAD SWEEP AT THE TRIMMED CODE
 
-def trimmed_load_deck(text, code, header, netlist, temperature):
-    # The load sweep reuses the plain flatness deck. Its trim pins are set to the code, and the
-    # sign-off header, netlist and temperature go where it includes the top level.
+def coded_load_lines(text, code):
+    # The flatness deck's trim pins, each tied to the supply or to ground for the code.
     if not 0 <= code <= LAST_CODE:
         raise TrimError(f"code {code} is outside 0 to {LAST_CODE}")
     lines = text.splitlines()
@@ -189,7 +188,14 @@ def trimmed_load_deck(text, code, header, netlist, temperature):
             found.append(bit)
             lines[index] = f"rt{bit} t{bit} {'supply' if code >> bit & 1 else '0'} 10k"
     if sorted(found) != list(range(BITS)):
-        raise TrimError(f"the load deck sets trim pins {sorted(found)} instead of 0 to {LAST_CODE.bit_length() - 1} once each")
+        raise TrimError(f"the load deck sets trim pins {sorted(found)} instead of 0 to {BITS - 1} once each")
+    return lines
+
+
+def trimmed_load_deck(text, code, header, netlist, temperature):
+    # The load sweep reuses the plain flatness deck. Its trim pins are set to the code, and the
+    # sign-off header, netlist and temperature go where it includes the top level.
+    lines = coded_load_lines(text, code)
 
     top = ".include cells/answatt.spice"
     if lines.count(top) != 1:
