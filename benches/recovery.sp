@@ -17,11 +17,9 @@ rt5 t5 supply 10k
 
 * DEVICE AND HEATER
 * The supply is up from the start, with GATE at 0 V and HTR at VDD. The heater opens
-* to 1 MOhm from 60 to 110 us and is shorted to 10 Ohm from 150 to 170 us.
-* The open interval is 50 us because HTR, left high by the open, falls only through
-* the 1 MOhm and 10 pF (10 us) before the guard takes it, which takes up to 15 us.
+* to 1 MOhm from 60 to 80 us and is shorted to 10 Ohm from 120 to 140 us.
 xdut vdd 0 htr vctrl t0 t1 t2 t3 t4 t5 answatt
-vload load 0 pwl 0 1000 60u 1000 60.02u 1meg 110u 1meg 110.02u 1000 150u 1000 150.02u 10 170u 10 170.02u 1000 230u 1000
+vload load 0 pwl 0 1000 60u 1000 60.02u 1meg 80u 1meg 80.02u 1000 120u 1000 120.02u 10 140u 10 140.02u 1000 200u 1000
 bheater htr 0 i = v(htr) / v(load)
 cheater htr 0 10p
 .ic v(xdut.gate)=0 v(htr)={vdd}
@@ -29,13 +27,13 @@ cheater htr 0 10p
 .control
 set num_threads=1
 save htr load
-tran 10n 230u uic
+tran 10n 200u uic
 let p_heater = v(htr) * v(htr) / v(load)
 let i_heater = v(htr) / v(load)
 meas tran p1 avg p_heater from=55u to=60u
-meas tran p2 avg p_heater from=145u to=150u
-meas tran p3 avg p_heater from=225u to=230u
-meas tran i_short max i_heater from=150.5u to=170u
+meas tran p2 avg p_heater from=115u to=120u
+meas tran p3 avg p_heater from=195u to=200u
+meas tran i_short max i_heater from=120.5u to=140u
 let p_start_mw = p1 * 1e3
 let p_open_mw = p2 * 1e3
 let p_short_mw = p3 * 1e3
@@ -43,8 +41,8 @@ let i_short_ma = i_short * 1e3
 print p_start_mw p_open_mw p_short_mw i_short_ma
 
 * OPEN HEATER
-meas tran htr_max max v(htr) from=100u to=110u
-meas tran htr_min min v(htr) from=100u to=110u
+meas tran htr_max max v(htr) from=70u to=80u
+meas tran htr_min min v(htr) from=70u to=80u
 let htr_pp_v = htr_max - htr_min
 print htr_pp_v
 .endc

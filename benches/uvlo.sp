@@ -10,9 +10,12 @@ rsupply supply vdd 1
 * DEVICE
 xbias vdd 0 pb nb pc nc aw_bias
 xdut vdd 0 pb off offb aw_uvlo
-* the gates of the actuators in aw_ea and aw_vtoi
-coff off 0 20f
-coffb offb 0 20f
+* LOADS
+* the gates of the actuators in aw_ea and aw_vtoi, at their sizes there
+xloadoff1 0 off 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
+xloadoff2 0 off 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xloadoffb1 vdd offb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xloadoffb2 vdd offb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 .control
 set num_threads=1
