@@ -54,12 +54,13 @@ xmcap mirror NB capped VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 p
 
 * GUARD
 * A linear clamp on HTR through the loop's own input. The guard conducts once HTR passes gref by one
-* Vsg, and its copy sunk from SUM reads as excess power. While it conducts it loads
-* HTR with its gm, so an open heater leaves the Miller pole as the guard loop's only low pole.
+* Vsg, and its copy sunk from SUM reads as excess power. While it conducts it loads HTR with its gm,
+* so an open heater leaves the Miller pole as the guard loop's only low pole.
 * two diodes at a sixteenth of the guard's current density put its level near VDD - 0.8 V, where its
 * leakage at the 2.2 kOhm point at slow stays below 0.1% of power
 xmgup gmid gmid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=72 as=72 pd=241.2 ps=241.2
 xmglow gref gref gmid gmid sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=72 as=72 pd=241.2 ps=241.2
+* a quarter NB unit, about 1 uA, for the diodes' low density
 xmgref gref NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
 * near weak inversion at the 30 uA it carries with the heater open, so the level moves little with Ictrl
 xmguard gdrain gref HTR HTR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=120 as=120 pd=401.2 ps=401.2

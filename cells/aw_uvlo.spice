@@ -49,6 +49,7 @@ xmkeep1 keep PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25
 xmkeep2 det OFFB keep VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2.02 ps=2.02
 
 * OUTPUT
+* minimum inverters, the second with a wider PMOS for the gate loads on OFF
 xmi1p OFFB det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmi1n OFFB det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmi2p OFF OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2

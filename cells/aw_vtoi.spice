@@ -62,6 +62,7 @@ xmuc4 IUNIT PC nu VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps
 * One unit bypasses the soft start. After a lock-out it walks GATE down from VDD at a third of the
 * full slew, so that the loop first closes at a third of its power and the shunt then releases the rest.
 xmc1 ncreep drain VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2
+* a small switch suffices, since it only has to pull a 1.3 uA unit below its cascode
 xmscreep ncreep OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * cascodes at the IU cascodes' current density
 xmccreep ICTRL PC ncreep VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2
@@ -79,6 +80,7 @@ xmh hold hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2
 xms nc hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 xch VDD hold sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xmgs gsense GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.02 ps=2.02
+* a 1:1 mirror of the sense device's 70 nA into hold
 xmgsd gsense gsense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmgsm hold gsense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * below the supply range OFFB holds the shunt on with a few uA into xmh

@@ -64,7 +64,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit 607f6c1. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its figures come from `signoff sim signoff/aw_tlcore.toml core` at the three corners on the commit after 607f6c1, where the core bench takes the currents delivered through its meters instead of its sources' set values, which moved them from 0.21, 0.37 and 0.06%. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -83,10 +83,10 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.0 | 70.8 | 54.5 | met |
 | inner_loops (deg) | at least 45 | 62.9 | 67.2 | 59.9 | met |
 | model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.015 | 0.022 | 0.045 | met |
-| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 269 | 389 | 288 | met |
+| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 214 | 131 | 195 | met |
 | setpoint_range (%, stretch) | at most 3 | 5.09 | 4.73 | 5.85 | missed, pending |
-| uvlo_trip (V, falling 1 ms ramp) | at least 2.35 | 2.424 | 2.422 | 2.426 | met |
-| uvlo_release (V, rising 1 ms ramp) | at most 2.62 | 2.516 | 2.515 | 2.517 | met |
+| uvlo_trip (V, falling 1 ms ramp) | at least 2.35 | 2.423 | 2.422 | 2.426 | met |
+| uvlo_release (V, rising 1 ms ramp) | at most 2.62 | 2.517 | 2.515 | 2.517 | met |
 | uvlo_default (lowest OFF / VDD from 1.3 V to the release) | at least 0.9 | 1.000 | 1.000 | 1.000 | met |
 | ramp_peak (peak over regulated power, 1 ms ramp from 0 V) | at most 1.1 | 1.0007 | 1.0004 | 1.0005 | met |
 | dip_peak (peak over regulated power, dip to 2.2 V) | at most 1.1 | 1.014 | 1.017 | 1.010 | met |
@@ -100,7 +100,7 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | guard_margin (deg, guard loop, heater open, VCTRL 0.30 to 0.85 V) | at least 45 | 93.1 | 92.4 | 87.1 | met |
 | core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.22 | 0.43 | 0.09 | met |
 
-The rows from uvlo_trip down, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). Both runs end SIGNOFF PASS. signoff/pending still records what no row gates: the stretch row setpoint_range, the spread before trim against its design target (a 4% sigma, against 5.67% over 100 seeds at a02931e and 4.4% over the 20 seeds of this run, see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
+The rows from uvlo_trip down, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). Both runs end SIGNOFF PASS. signoff/pending still records what no row gates: the stretch row setpoint_range, the spread before trim against its design target (a 4% sigma, against 5.67% over 100 seeds at a02931e and 4.4% over the 20 seeds of this run, and one seed beyond the trim's reach on the draw of 31aa427, see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
 
 ## Getting started
 

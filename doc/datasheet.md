@@ -33,7 +33,7 @@ with N = 100, Rc = 54.7 kOhm and Rref set by a 6-bit trim from 72.7 to 100 kOhm 
 The benches feed VCTRL and the trim pins through 10 kOhm and the supply through 1 Ohm.
 
 ## Electrical characteristics
-The figures come from the CI run of commit 607f6c1 (`.ci/run` on a clean clone, which runs `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml`), unless a row names another run. The row core_flatness comes from `signoff sim signoff/aw_tlcore.toml core` at the three corners on the commit after 607f6c1, whose core bench reads the currents delivered through its meters. Min and max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 70 C, resistors and capacitors low) and over each row's sweep, and typ is tt. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) with the schematics of the other blocks, junction areas and estimated wire loads. Conditions are 1 kOhm, VCTRL = 0.600 V and code 32 where the row says nothing else.
+The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, which runs `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml`), unless a row names another run. Min and max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 70 C, resistors and capacitors low) and over each row's sweep, and typ is tt. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) with the schematics of the other blocks, junction areas and estimated wire loads. Conditions are 1 kOhm, VCTRL = 0.600 V and code 32 where the row says nothing else.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Row | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -55,26 +55,26 @@ The figures come from the CI run of commit 607f6c1 (`.ci/run` on a clean clone, 
 | Inner loops' phase margin | conveyors and V-to-I converter | 59.9 | 62.9 | 67.2 | deg | at least 45 | inner_loops | extracted core |
 | Start-up peak over regulated power | 10 us ramp to 2.7 and to 3.6 V |  | 1.000 | 1.000 |  | at most 1.1 (own) | startup_peak | extracted core |
 | **Supply lock-out** |  |  |  |  |  |  |  |  |
-| Trip | falling 1 ms ramp | 2.422 | 2.424 | 2.426 | V | at least 2.35 (own) | uvlo_trip | schematic of aw_uvlo |
-| Release | rising 1 ms ramp | 2.515 | 2.516 | 2.517 | V | at most 2.62 (own) | uvlo_release | schematic of aw_uvlo |
-| Hysteresis | release less trip | 91 | 93 | 93 | mV |  |  | schematic of aw_uvlo |
+| Trip | falling 1 ms ramp | 2.422 | 2.423 | 2.426 | V | at least 2.35 (own) | uvlo_trip | schematic of aw_uvlo |
+| Release | rising 1 ms ramp | 2.515 | 2.517 | 2.517 | V | at most 2.62 (own) | uvlo_release | schematic of aw_uvlo |
+| Hysteresis | release less trip | 91 | 94 | 94 | mV |  |  | schematic of aw_uvlo |
 | Peak over regulated power, slow start | 1 ms ramp from 0 V | 1.0004 | 1.0007 | 1.0007 |  | at most 1.1 (own) | ramp_peak | extracted core |
 | Peak over regulated power, dip | supply to 2.2 V and back | 1.010 | 1.014 | 1.017 |  | at most 1.1 (own) | dip_peak | extracted core |
 | **Faults** |  |  |  |  |  |  |  |  |
 | Shorted heater current | 10 Ohm | 2.29 | 2.29 | 2.43 | mA | at most 3 (own) | short_current | extracted core |
 | HTR with the heater open | 1 MOhm, VCTRL 0.30 to 0.85 V | 1.77 | 2.51 | 2.94 | V |  |  | extracted core |
-| HTR peak to peak, heater open | last 10 us of a 50 us open | 0.015 | 0.024 | 0.024 | V | at most 0.1 (own) | open_heater | extracted core |
+| HTR peak to peak, heater open | last 10 us of a 20 us open | 0.015 | 0.024 | 0.024 | V | at most 0.1 (own) | open_heater | extracted core |
 | Guard loop phase margin | heater open, VCTRL 0.30 to 0.85 V | 87.1 | 93.1 | 108.7 | deg | at least 45 (own) | guard_margin | extracted core |
 | Power after an open or a short | 35 us or more after reconnection | 0.944 | 1.023 | 1.131 | mW | 0.8696 to 1.1765 (own) | recovery_open, recovery_short | extracted core |
 | **Model and core** |  |  |  |  |  |  |  |  |
 | Model against transistors | largest gap, 0.5 to 1.5 kOhm, at the trimmed code | 0.015 | 0.015 | 0.045 | % | at most 1 | model | model and extracted core |
-| Model speed | transistors' sweep time over the model's | 269 | 269 | 389 |  | at least 100 (stretch) | model_speed | model and extracted core |
+| Model speed | transistors' sweep time over the model's | 131 | 214 | 214 |  | at least 100 (stretch) | model_speed | model and extracted core |
 | Core transfer against load | core alone, currents of 0.5 and 1.5 kOhm against 1 kOhm | 0.09 | 0.22 | 0.43 | % | at most 0.8 (own) | core_flatness | extracted core alone |
 
 The rows marked as our own are the project's rows beside the specification's. The stretch rows gate nothing.
 
 ## Typical curves
-doc/datasheet_plots.py drew the plots from the two runs that `make datasheet` makes (the loadcurve, function, step, loop and psrr benches at tt, slow and fast, and the trim bench over 20 seeds at tt, with the extracted core) and from `make sweeps` (the Verilog-A model with its parameters from block simulations at each corner), all on commit 607f6c1. We ran the target's commands one by one on that commit. Its bench run exits non-zero there, because `signoff sim` also judges the quiescent row at fast, where it reads 400.2 uA, while the specification states that row at tt, so the target itself fails after drawing the plots.
+doc/datasheet_plots.py drew the plots from the two runs that `make datasheet` makes (the loadcurve, function, step, loop and psrr benches at tt, slow and fast, and the trim bench over 20 seeds at tt, with the extracted core) and from `make sweeps` (the Verilog-A model with its parameters from block simulations at each corner), all on commit 607f6c1, whose cells and plotted benches are those of d39c7e7. We ran the target's commands one by one on that commit. Its bench run exits non-zero there, because `signoff sim` also judges the quiescent row at fast, where it reads 400.2 uA, while the specification states that row at tt, so the target itself fails after drawing the plots.
 
 ![Power against heater resistance](datasheet/power_load.png)
 

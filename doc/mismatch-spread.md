@@ -71,3 +71,6 @@ The same per-device run as above, now at 82fa694 with the geometric-mean offset 
 `make mismatch` at 82fa694 (the last two columns of the table above) gives a sigma of 5.29% over 100 seeds, and seeds 1 to 20, which the sign-off run uses, all lie within -9 to +13.6%. Two of the 100 seeds (+14.09% and +15.55%) lie outside that window and 2.05 points inside the trim's reach. The 4% sigma is not met, and the target stays in signoff/pending. What remains lies on the power loop's path, where larger gates move the core's poles toward the crossover. Halving the IG mirror's error at l=16 would put the pole at gm near 1.8 MHz. A sense device of two units needs a driver of 200 units at the same ratio, which doubles the current that the gate clamp lets into a shorted heater (2.4 mA now, against at most 3 mA).
 
 Commit a02931e draws the three offset copies inside the IU mirror's common-centroid array. The extracted netlist then lists its devices in another order, which gives every seed another draw, and the 20 seeds of its CI run lie from -9.17% to +13.08%, one of them 0.17 points below -9%. `make mismatch` at a02931e gives a sigma of 5.67% over 100 seeds. The two 100-seed runs differ by about what a sigma taken from 100 samples scatters (about 7%, or 0.4 points), so we read the spread of this circuit as 5.3 to 5.7%. One seed (+18.01%) lies outside the row's window of -13 to +17.6%, and the trim still brings it to 0.20% at code 1, because power does not scale exactly with Rref and the trim reaches a little further than its nominal 0.840. Neither half of the target is met at a02931e, and it stays in signoff/pending.
+
+## A fresh draw outside the trim's reach
+The supply lock-out and the changes of aw_vtoi and aw_ea that came with it added devices to the netlist, and the 20 CI seeds drew anew again. At 31aa427 the trim bench (`signoff sim` at tt, 20 samples, extracted core) gave -6.27% to +19.73% before trim, with a sigma of 6.24%, and seed 4 missed the untrimmed row's window of -13 to +17.6%. The trim still brought it to 0.68%. A longer run of seed 4's code-32 deck (150 us) gave the same 1.197 mW, so it is a static mismatch error and not an unsettled start. With the linear heater guard the seeds drew anew once more, and the CI run of 607f6c1 gives -7.09% to +9.42% with a sigma of 4.43%. At a sigma near 6% about one part in a hundred lies beyond the trim's reach, so a later change that adds devices can again miss this row on a fresh draw. We have no fix beyond the design target, which stays in signoff/pending.

@@ -16,10 +16,10 @@ The guard is now a linear clamp that acts through the loop's own input (A6 in th
 - While it conducts, the guard loads HTR with its own gm. The heater node's pole then lies above the crossover, and aw_ea's Miller integrator is the guard loop's only low pole.
 - The guard runs near weak inversion, so its level moves by only 70 to 90 mV from the lowest to the highest setting. The diodes run at a sixteenth of its current density. At a quarter, the level sat 0.13 to 0.16 V lower, and at the trimmed code the guard's leakage at 2.2 kOhm moved flatness_wide at slow from 0.88 to 1.67% (CI run of f4188cf).
 
-The recovery bench keeps the heater open for 50 us and measures the last 10 us. HTR, left high by the open, can only fall through the open heater itself, and the longer interval keeps the row to the held state.
+In traces of the recovery bench at tt and slow, taken with the diodes at a quarter of the guard's density, the guard took HTR within about 1 us of the open, so the bench keeps its 20 us open interval and measures the last 10 us of it.
 
 ## Results
-`signoff sim` of the recovery, guard and flatness benches on the tree of this change, with the extracted core, 1 kOhm before the open, code 32 (flatness at the trimmed code).
+CI run of d39c7e7 (recovery, guard and flatness benches), with the extracted core, 1 kOhm before the open, code 32 (flatness at the trimmed code).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
