@@ -1,7 +1,8 @@
-Answatt heater guard loop broken at GATE with the heater open
+Answatt protection loops broken at GATE, the guard's with the heater open and the clamp's into a short
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
+.param rheater = 1meg
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 vcontrol control 0 {vctrl}
@@ -31,8 +32,8 @@ xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb aw_tlcore
 
-* OPEN HEATER
-rheater htr hsense 1meg
+* OPEN OR SHORTED HEATER
+rheater htr hsense {rheater}
 vsense hsense 0 0
 cheater htr 0 10p
 
@@ -44,7 +45,8 @@ optran 0 0 0 20n 60u 10u
 op
 let htr_op_v = v(htr)
 let headroom_op_v = v(vdd) - v(htr)
-print htr_op_v headroom_op_v
+let heater_op_ma = i(vsense) * 1e3
+print htr_op_v headroom_op_v heater_op_ma
 ac dec 40 1k 100meg
 alter vinject ac = 0
 alter iinject ac = 1

@@ -2,9 +2,10 @@ Answatt power loop broken at GATE
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
+.param vctrl = 0.600
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-vcontrol control 0 0.600
+vcontrol control 0 {vctrl}
 rcontrol control vctrl 10k
 
 * TRIM PINS AT CODE 32
@@ -42,7 +43,8 @@ set num_threads=1
 * its lock-out and soft start
 optran 0 0 0 20n 60u 10u
 op
-let p_op_mw = v(htr) * i(vsense) * 1e3
+* scaled to the 1 mW setting, so that one window serves every setting
+let p_op_mw = v(htr) * i(vsense) * 1e3 * (0.6 / {vctrl})^2
 let bias_mv = v(xbias.src) * 1e3
 print p_op_mw bias_mv
 ac dec 40 1k 100meg

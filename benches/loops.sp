@@ -2,9 +2,10 @@ Answatt inner loops of the conveyors and the V-to-I converter
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
+.param vctrl = 0.600 rheater = 1k
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-vcontrol control 0 dc 0.600 ac 0
+vcontrol control 0 dc {vctrl} ac 0
 rcontrol control vctrl 10k
 
 * TRIM PINS AT CODE 32
@@ -25,7 +26,7 @@ xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb aw_tlcore
-rheater htr 0 1k
+rheater htr 0 {rheater}
 cheater htr 0 10p
 
 * REPLICA CONVEYORS
@@ -34,7 +35,7 @@ cheater htr 0 10p
 * conveyor's follower gain H gives its own loop gain as H / (1 - H). The sweep starts at 100 kHz, because
 * below that the pairs' common-mode error, not the loop, sets H - 1.
 xdriver2 vdd gate htr2 sns2 aw_driver
-rheater2 htr2 ripple 1k
+rheater2 htr2 ripple {rheater}
 vripple ripple 0 dc 0 ac 1
 cheater2 htr2 0 10p
 xsense2 vdd 0 htr2 sns2 ix2 pb nb pc nc aw_sense
@@ -51,8 +52,9 @@ set num_threads=1
 * its lock-out and soft start
 optran 0 0 0 20n 60u 10u
 op
-let p_op_mw = v(htr) * v(htr) / 1k * 1e3
-let p2_op_mw = v(htr2) * i(vripple) * 1e3
+* both powers are scaled to the 1 mW setting, so that one window serves every setting
+let p_op_mw = v(htr) * v(htr) / {rheater} * 1e3 * (0.6 / {vctrl})^2
+let p2_op_mw = v(htr2) * i(vripple) * 1e3 * (0.6 / {vctrl})^2
 let bias_mv = v(xbias.src) * 1e3
 print p_op_mw p2_op_mw bias_mv
 ac dec 40 100k 1g

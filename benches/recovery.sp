@@ -2,9 +2,10 @@ Answatt recovery from a dead start, an open heater and a shorted heater
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
+.param vctrl = 0.600
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-vcontrol control 0 0.600
+vcontrol control 0 {vctrl}
 rcontrol control vctrl 10k
 
 * TRIM PINS AT CODE 32

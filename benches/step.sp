@@ -2,9 +2,10 @@ Answatt load step from 0.707 to 1.299 kOhm and back
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
+.param vctrl = 0.600
 vsupply supply 0 pwl 0 0 10u {vdd}
 rsupply supply vdd 1
-vcontrol control 0 0.600
+vcontrol control 0 {vctrl}
 rcontrol control vctrl 10k
 
 * TRIM PINS AT CODE 32

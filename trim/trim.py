@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "trim_point.sp"
 LOAD_DECK = ROOT / "benches" / "flatness.sp"
+AREA_DECK = ROOT / "benches" / "area.sp"
 CURVES = ROOT / "benches" / "curves.py"
+AREA = ROOT / "benches" / "area.py"
 
 TARGET_MW = 1.0
 BITS = 6
@@ -206,14 +208,29 @@ def trimmed_load_deck(text, code, header, netlist, temperature):
     return "\n".join(lines) + "\n"
 
 
-def load_curves():
-    # curves.py imports its neighbour datafile.py, as it does when run as a script
-    if str(CURVES.parent) not in sys.path:
-        sys.path.insert(0, str(CURVES.parent))
-    specification = importlib.util.spec_from_file_location("curves", CURVES)
-    curves = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(curves)
-    return curves
+def load_script(name, path):
+    # the bench scripts import their neighbour datafile.py, as they do when run as scripts
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def run_trimmed_deck(environment, path, name):
+    # Trims at 27 C, then runs the plain deck at the corner's temperature with the trimmed code.
+    temperature = corner_temperature(environment)
+    measure = NgspiceMeasure(environment, TRIM_TEMP)
+    result = trim(measure)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read {path.name}: {error}") from None
+    deck = trimmed_load_deck(text, result.code, measure.header, measure.netlist, temperature)
+    output = run_ngspice(measure.directory, f"{name}_code{result.code:02d}", deck)
+    check_run(output, temperature)
+    return result, output, measure.directory
 
 
 # COMMANDS
@@ -242,25 +259,16 @@ def run_drift(environment):
         power = checked_power(NgspiceMeasure(environment, temperature)(result.code), result.code)
 
     print(f"code = {result.code}")
+    print(f"p32_mw = {result.untrimmed_mw:.6g}")
     print(f"p27_mw = {result.power_mw:.6g}")
     print(f"p_mw = {power:.6g}")
     print(f"drift_pct = {abs(power / result.power_mw - 1.0) * 100.0:.6g}")
 
 
 def run_flatness(environment):
-    temperature = corner_temperature(environment)
+    result, output, _ = run_trimmed_deck(environment, LOAD_DECK, "load_sweep")
 
-    measure = NgspiceMeasure(environment, TRIM_TEMP)
-    result = trim(measure)
-    try:
-        text = LOAD_DECK.read_text()
-    except OSError as error:
-        raise TrimError(f"cannot read the load deck: {error}") from None
-    deck = trimmed_load_deck(text, result.code, measure.header, measure.netlist, temperature)
-    output = run_ngspice(measure.directory, f"load_sweep_code{result.code:02d}", deck)
-    check_run(output, temperature)
-
-    curves = load_curves()
+    curves = load_script("curves", CURVES)
     try:
         figures = curves.flatness(output)
     except curves.CurveError as error:
@@ -273,12 +281,26 @@ def run_flatness(environment):
         print(f"{name} = {value:.6g}")
 
 
-COMMANDS = {"trim": run_trim, "drift": run_drift, "flatness": run_flatness}
+def run_area(environment):
+    result, _, directory = run_trimmed_deck(environment, AREA_DECK, "area")
+
+    area = load_script("area", AREA)
+    try:
+        figures = area.area(area.read_area(directory / "area.txt"))
+    except (area.AreaError, area.DataError) as error:
+        raise TrimError(f"operating area: {error}") from None
+
+    print(f"code = {result.code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+COMMANDS = {"trim": run_trim, "drift": run_drift, "flatness": run_flatness, "area": run_area}
 
 
 def main(arguments, environment):
     if len(arguments) != 1 or arguments[0] not in COMMANDS:
-        print("usage: trim.py trim|drift|flatness", file=sys.stderr)
+        print("usage: trim.py trim|drift|flatness|area", file=sys.stderr)
         return 2
     try:
         COMMANDS[arguments[0]](environment)
