@@ -15,9 +15,11 @@ SETTINGS_MV = (850, 300)
 LOADS = (1000, 500, 1500)
 WINDOWS_US = {
     (850, 1000): (40, 45), (850, 500): (55, 60), (850, 1500): (70, 75),
-    (300, 1000): (135, 140), (300, 500): (150, 155), (300, 1500): (165, 170),
+    (300, 1000): (140, 145), (300, 500): (155, 160), (300, 1500): (170, 175),
 }
-RAMP_US = (85, 115)
+RAMP_US = (85, 110)
+SHORT_US = (110.5, 120)
+SHORT_OHM = 10
 ONSET_FRACTION = 1e-3
 TOLERANCE = 0.01
 
@@ -77,7 +79,7 @@ def onset_ma(columns):
     # Heater current at which the clamp's current into SUM first reaches its fraction of Ictrl
     # on the ramp toward a short. A clamp that is already on at the ramp's start gives its start.
     time = columns["time"]
-    ramp = (time >= RAMP_US[0] * 1e-6) & (time <= RAMP_US[1] * 1e-6)
+    ramp = (time >= RAMP_US[0] * 1e-6) & (time < RAMP_US[1] * 1e-6)
     if np.count_nonzero(ramp) < 2:
         raise AreaError("fewer than two points on the ramp")
     ratio = np.abs(columns["i_clamp"][ramp]) / np.abs(columns["i_ctrl"][ramp])
@@ -89,6 +91,16 @@ def onset_ma(columns):
     if first == 0:
         return float(current[0]) * 1e3
     return float(current[first - 1]) * 1e3
+
+
+def short_ma(columns):
+    time = columns["time"]
+    inside = (time >= SHORT_US[0] * 1e-6) & (time < SHORT_US[1] * 1e-6)
+    if np.count_nonzero(inside) < 2:
+        raise AreaError("fewer than two points in the short")
+    if np.any(np.abs(columns["load_ohm"][inside] / SHORT_OHM - 1) > TOLERANCE):
+        raise AreaError(f"the heater is not {SHORT_OHM} Ohm from {SHORT_US[0]} to {SHORT_US[1]} us")
+    return float(np.max(columns["i_heater"][inside])) * 1e3
 
 
 def area(columns):
@@ -104,6 +116,7 @@ def area(columns):
         figures[name] = max(state[name] for state in states.values())
     figures["sense_margin_mv"] = min(state["margin_mv"] for state in states.values())
     figures["onset_ma"] = onset_ma(columns)
+    figures["short_ma"] = short_ma(columns)
     return figures
 
 

@@ -2,10 +2,10 @@ Answatt power against load at the lowest and highest setting
 .include cells/answatt.spice
 
 * SUPPLY AND CONTROL
-* VCTRL sits at 0.85 V for 2 mW and steps to 0.30 V for 0.25 mW at 115 us
+* VCTRL sits at 0.85 V for 2 mW and steps to 0.30 V for 0.25 mW at 120 us
 vsupply supply 0 pwl 0 0 10u {vdd}
 rsupply supply vdd 1
-vcontrol control 0 pwl 0 0.85 115u 0.85 115.1u 0.30 170u 0.30
+vcontrol control 0 pwl 0 0.85 120u 0.85 120.1u 0.30 175u 0.30
 rcontrol control vctrl 10k
 
 * TRIM PINS AT CODE 32
@@ -18,10 +18,11 @@ rt5 t5 supply 10k
 
 * DEVICE AND STEPPED HEATER
 * At each setting the heater steps from 1 to 0.5 and 1.5 kOhm. Between the two settings it ramps
-* from 500 down to 150 Ohm over 30 us, slowly against the loop, to find where the clamp sets in.
+* from 500 down to 150 Ohm over 25 us, slowly against the loop, to find where the clamp sets in, and
+* is then shorted to 10 Ohm for 10 us, so that the low setting also shows the recovery from a short.
 xdut vdd 0 htr vctrl t0 t1 t2 t3 t4 t5 answatt
-vload load 0 pwl 0 1000 45u 1000 45.02u 500 60u 500 60.02u 1500 75u 1500 75.02u 500 85u 500 115u 150
-+ 115.02u 1000 140u 1000 140.02u 500 155u 500 155.02u 1500 170u 1500
+vload load 0 pwl 0 1000 45u 1000 45.02u 500 60u 500 60.02u 1500 75u 1500 75.02u 500 85u 500 110u 150
++ 110.02u 10 120u 10 120.02u 1000 145u 1000 145.02u 500 160u 500 160.02u 1500 175u 1500
 bheater htr 0 i = v(htr) / v(load)
 cheater htr 0 10p
 
@@ -36,7 +37,7 @@ save htr load control
 + @m.xdut.xsense.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsense.xmsc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xdut.xsense.xmk.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsense.xmk.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xdut.xsense.xmkc.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsense.xmkc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-tran 10n 170u
+tran 10n 175u
 
 * CURRENTS INTO SUM AND SATURATION MARGINS
 let vctrl_v = v(control)

@@ -21,20 +21,21 @@ ICTRL = 5e-6
 # The sources follow the deck's timing, power is 2 or 0.25 mW, and each test changes one state.
 
 def source_values(time_us):
-    setting = np.where(time_us < 115, 0.85, 0.30)
+    setting = np.where(time_us < 120, 0.85, 0.30)
     load = np.full_like(time_us, 1000.0)
     load[(time_us >= 45) & (time_us < 60)] = 500
     load[(time_us >= 60) & (time_us < 75)] = 1500
     load[(time_us >= 75) & (time_us < 85)] = 500
-    ramp = (time_us >= 85) & (time_us < 115)
-    load[ramp] = 500 - (time_us[ramp] - 85) / 30 * 350
-    load[(time_us >= 140) & (time_us < 155)] = 500
-    load[time_us >= 155] = 1500
+    ramp = (time_us >= 85) & (time_us < 110)
+    load[ramp] = 500 - (time_us[ramp] - 85) / 25 * 350
+    load[(time_us >= 110) & (time_us < 120)] = 10
+    load[(time_us >= 145) & (time_us < 160)] = 500
+    load[time_us >= 160] = 1500
     return setting, load
 
 
-def synthetic(powers=None, clamp=None, guard=None, margins=None, onset_ohm=250.0):
-    time_us = np.arange(0, 170 + STEP_US / 2, STEP_US)
+def synthetic(powers=None, clamp=None, guard=None, margins=None, onset_ohm=250.0, short_peak=2.5e-3):
+    time_us = np.arange(0, 175 + STEP_US / 2, STEP_US)
     setting, load = source_values(time_us)
     power = np.where(setting > 0.5, 2e-3, 0.25e-3)
     columns = {name: np.zeros_like(time_us) for name in area.COLUMNS}
@@ -54,10 +55,13 @@ def synthetic(powers=None, clamp=None, guard=None, margins=None, onset_ohm=250.0
             name, value = margins[mv, ohm]
             columns[name][inside] = value
 
-    ramp = (time_us >= 85) & (time_us <= 115)
+    ramp = (time_us >= 85) & (time_us < 110)
     columns["i_clamp"][ramp & (load <= onset_ohm)] = 0.01 * ICTRL
     columns["p_heater"] = power
     columns["i_heater"] = np.sqrt(power / load)
+    short = (time_us >= 110) & (time_us < 120)
+    columns["i_heater"][short] = 2.5e-3
+    columns["i_heater"][short & (time_us >= 112) & (time_us < 112.5)] = short_peak
     columns["time"] = time_us * 1e-6
     return columns
 
@@ -115,6 +119,11 @@ def test_onset_follows_the_ramp():
     high = area.area(synthetic(onset_ohm=200))["onset_ma"]
     assert low == pytest.approx(np.sqrt(2e-3 / 400) * 1e3, rel=0.01)
     assert high == pytest.approx(np.sqrt(2e-3 / 200) * 1e3, rel=0.01)
+
+
+def test_short_current_is_the_peak_in_the_short():
+    assert area.area(synthetic())["short_ma"] == pytest.approx(2.5)
+    assert area.area(synthetic(short_peak=5e-3))["short_ma"] == pytest.approx(5.0)
 
 
 def test_clamp_on_from_the_ramp_start_gives_the_start_current():
