@@ -21,7 +21,7 @@ rt5 t5 supply 10k
 * the amplifier's output and the driver's gate. The loop stays closed for the operating point, and the
 * two injections give the loop gain without the loading error of a single one.
 xbias vdd 0 pb nb pc nc aw_bias
-xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
+xvtoi vdd 0 vctrl rc pb nb pc sum iu off offb gate aw_vtoi
 xuvlo vdd 0 pb off offb aw_uvlo
 xea vdd 0 sum htr amp pb nb off offb aw_ea
 vinject amp gate dc 0 ac 1
@@ -29,7 +29,7 @@ iinject 0 gate dc 0 ac 0
 xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
-xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
+xrref rref rc 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb aw_tlcore
 
 * OPEN OR SHORTED HEATER

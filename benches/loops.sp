@@ -18,15 +18,16 @@ rt5 t5 supply 10k
 
 * BLOCKS
 xbias vdd 0 pb nb pc nc aw_bias
-xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
+xvtoi vdd 0 vctrl rc pb nb pc sum iu off offb gate aw_vtoi
 xuvlo vdd 0 pb off offb aw_uvlo
 xea vdd 0 sum htr gate pb nb off offb aw_ea
 xdriver vdd gate htr sns aw_driver
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
-xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
+xrref rref rc 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb aw_tlcore
-rheater htr 0 {rheater}
+rheater htr hsense {rheater}
+vsense hsense 0 0
 cheater htr 0 10p
 
 * REPLICA CONVEYORS
@@ -40,7 +41,8 @@ vripple ripple 0 dc 0 ac 1
 cheater2 htr2 0 10p
 xsense2 vdd 0 htr2 sns2 ix2 pb nb pc nc aw_sense
 xccii2 vdd 0 htr2 rref2 iy2 pb nb pc nc aw_ccii
-xrref2 rref2 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
+* the replica's Rc idles at 0 V
+xrref2 rref2 rc2 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xdx1 ix2 ix2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 xdx2 ix2 ix2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 xdy1 iy2 iy2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
@@ -53,7 +55,7 @@ set num_threads=1
 optran 0 0 0 20n 60u 10u
 op
 * both powers are scaled to the 1 mW setting, so that one window serves every setting
-let p_op_mw = v(htr) * v(htr) / {rheater} * 1e3 * (0.6 / {vctrl})^2
+let p_op_mw = v(htr) * i(vsense) * 1e3 * (0.6 / {vctrl})^2
 let p2_op_mw = v(htr2) * i(vripple) * 1e3 * (0.6 / {vctrl})^2
 let bias_mv = v(xbias.src) * 1e3
 print p_op_mw p2_op_mw bias_mv
@@ -67,7 +69,7 @@ wrdata loop_ccii.txt ccii_gain
 alter vripple ac = 0
 alter vcontrol ac = 1
 ac dec 40 100k 1g
-let vtoi_follow = v(xvtoi.src) / v(vctrl)
+let vtoi_follow = v(rc) / v(vctrl)
 let vtoi_gain = vtoi_follow / (1 - vtoi_follow)
 wrdata loop_vtoi.txt vtoi_gain
 .endc

@@ -18,7 +18,7 @@ OSDI = Path("build") / "model" / "answatt.osdi"
 LOAD_DECK = ROOT / "benches" / "flatness.sp"
 PARAMETER_FILE = "model_parameters.json"
 
-RC_OHM = 54.7e3
+RC_OHM = 55.2e3
 P_REF_W = 1e-3
 V_REF = 1.0
 VCTRL_REF = 0.6
@@ -431,9 +431,9 @@ def rref_deck(head, vdd):
     codes = sorted({0, MIDDLE_CODE, *(1 << bit for bit in range(BITS))})
     body = [
         "* REFERENCE RESISTOR",
-        "* RREF is held at 1 V, V(HTR) at 1 kOhm, and the pins at the rails.",
+        "* RREF is held at 1 V, V(HTR) at 1 kOhm, and the pins at the rails. Rc idles.",
         "vrref rref 0 1",
-        "xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref",
+        "xrref rref rc 0 vdd t0 t1 t2 t3 t4 t5 aw_rref",
         *[f"vt{bit} t{bit} 0 0" for bit in range(BITS)],
         "",
     ]
@@ -492,6 +492,7 @@ def ea_deck(head):
 
 def vtoi_deck(head, ix, iy, sum_v):
     start, stop, step = VTOI_CONTROL
+    pins = " ".join("vdd" if MIDDLE_CODE >> bit & 1 else "0" for bit in range(BITS))
     body = [
         "* V-TO-I CONVERTER",
         "* VCTRL through the 10 kOhm of the benches, Ictrl into SUM at the error amplifier's voltage",
@@ -500,7 +501,9 @@ def vtoi_deck(head, ix, iy, sum_v):
         "* the soft start's GATE sense held on, as once the driver conducts",
         "vgate gate 0 0",
         "xuvlo vdd 0 pb off offb aw_uvlo",
-        "xvtoi vdd 0 vctrl pb nb pc ictrls ius off offb gate aw_vtoi",
+        "xvtoi vdd 0 vctrl rc pb nb pc ictrls ius off offb gate aw_vtoi",
+        "* Rc in the reference resistor cell, whose Rref idles at code 32",
+        f"xrref rref rc 0 vdd {pins} aw_rref",
         "victrl ictrls sum 0",
         "viu ius iu 0",
         f"vsum sum 0 {sum_v:.6g}",
@@ -523,7 +526,7 @@ def conveyor_deck(head, vdd, ix, iu, sum_v):
         "* VOLTAGE CONVEYOR",
         "vhtr htr 0 1",
         "xccii vdd 0 htr rref iys pb nb pc nc aw_ccii",
-        f"xrref rref 0 vdd {pins} aw_rref",
+        f"xrref rref rc 0 vdd {pins} aw_rref",
         "viy iys iy 0",
         "",
         "* CORE AS THE LOAD OF IY",

@@ -4,7 +4,7 @@
 
 * BIAS AND SETPOINT
 xbias VDD VSS PB NB PC NC aw_bias
-xvtoi VDD VSS VCTRL PB NB PC SUM IU OFF OFFB GATE aw_vtoi
+xvtoi VDD VSS VCTRL RC PB NB PC SUM IU OFF OFFB GATE aw_vtoi
 
 * SUPPLY LOCK-OUT
 xuvlo VDD VSS PB OFF OFFB aw_uvlo
@@ -18,7 +18,7 @@ xsense VDD VSS HTR SNS IX PB NB PC NC aw_sense
 
 * VOLTAGE SENSE
 xccii VDD VSS HTR RREF IY PB NB PC NC aw_ccii
-xrref RREF VSS VDD T0 T1 T2 T3 T4 T5 aw_rref
+xrref RREF RC VSS VDD T0 T1 T2 T3 T4 T5 aw_rref
 
 * MULTIPLIER AND DIVIDER
 xcore VDD VSS IX IY IU SUM PB aw_tlcore

@@ -1,6 +1,6 @@
-* V-to-I converter with cascoded outputs and soft start
+* V-to-I converter with cascoded outputs and soft start, Rc in aw_rref
 
-.subckt aw_vtoi VDD VSS VCTRL PB NB PC ICTRL IUNIT OFF OFFB GATE
+.subckt aw_vtoi VDD VSS VCTRL RC PB NB PC ICTRL IUNIT OFF OFFB GATE
 
 * OP-AMP
 * PMOS pair in its own n-well, since VCTRL goes down to 0.3 V
@@ -8,23 +8,22 @@ xmt tail PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps
 * the pair's Vsg minus the follower's Vgs is all the drain headroom of xm2, so the pair runs at W/L 2 and the follower wide
 * (l=8 for a quarter of the offset, since the pair's offset moves IU and Ictrl together)
 xm1 diode VCTRL tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
-xm2 out src tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xm2 out RC tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 * long loads for gain
 xm3 diode diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 xm4 out diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=9.6 as=9.6 pd=33.2 ps=33.2
 * dominant pole
 xcc out VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* FOLLOWER AND RC
+* FOLLOWER
+* Rc sits in aw_rref with Rref. The pair senses RC, which has to be wired to the top of Rc apart from
+* the follower's source, so that the route's drop stays inside the loop.
 * isolated p-well with the body at the source, so that the gate stays within the pair's output range
-xmf drain out src src sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
+xmf drain out RC RC sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2
 * The deep n-well sits at NB, a quiet 1.1 V above the highest VCTRL, because at VDD its junction would
 * put supply ripple into Rc. The junction is its capacitance at 0.3 V reverse, since the kit's pw2dn
 * diode stalls the operating point.
-cwf src NB 100f
-* Rc of 54.7 kOhm puts code 32 at 1.023 mW at tt with the simulated core error, the middle of the
-* trim's reach of -13 to +17.6%, so that mismatch has the same room either way
-xrc src VSS VSS sky130_fd_pr__res_high_po w=1 l=167.3
+cwf RC NB 100f
 
 * MIRROR INPUT
 * eight units of 1.34 uA, gates taken below the cascodes
@@ -90,7 +89,7 @@ xmoff hold OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.
 cw1 tail VSS 10f
 cw2 diode VSS 5f
 cw3 out VSS 10f
-cw4 src VSS 10f
+cw4 RC VSS 10f
 cw5 drain VSS 20f
 cw6 ni VSS 10f
 cw7 nu VSS 10f

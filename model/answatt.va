@@ -25,7 +25,7 @@ module answatt_va(VDD, VSS, HTR, VCTRL, T0, T1, T2, T3, T4, T5);
     electrical VDD, VSS, HTR, VCTRL, T0, T1, T2, T3, T4, T5;
 
     // DESIGN CONSTANTS
-    parameter real rc = 54.7e3;
+    parameter real rc = 55.2e3;
     parameter real p_ref = 1e-3;
     parameter real v_ref = 1.0;
     parameter real vctrl_ref = 0.6;
@@ -35,13 +35,13 @@ module answatt_va(VDD, VSS, HTR, VCTRL, T0, T1, T2, T3, T4, T5);
     parameter real tref = 27;
 
     // REFERENCE RESISTOR
-    parameter real rref_base = 72.7e3;
-    parameter real rref_seg0 = 433;
-    parameter real rref_seg1 = 866;
-    parameter real rref_seg2 = 1732;
-    parameter real rref_seg3 = 3464;
-    parameter real rref_seg4 = 6928;
-    parameter real rref_seg5 = 13856;
+    parameter real rref_base = 72.46e3;
+    parameter real rref_seg0 = 431.3;
+    parameter real rref_seg1 = 862.6;
+    parameter real rref_seg2 = 1725.2;
+    parameter real rref_seg3 = 3450.4;
+    parameter real rref_seg4 = 6900.8;
+    parameter real rref_seg5 = 13801.6;
     parameter real rref_l1 = 0;
     parameter real rref_l2 = 0;
     parameter real rref_t1 = 0;

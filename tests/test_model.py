@@ -26,13 +26,13 @@ IDEAL = {
     "sense_n0": 100.0, "sense_v1": 0.0, "sense_v2": 0.0, "sense_v3": 0.0, "sense_v4": 0.0, "sense_i1": 0.0,
     "conv_g0": 1.0, "conv_v1": 0.0, "conv_v2": 0.0, "conv_v3": 0.0,
     "vtoi_u0": 1.0, "vtoi_u1": 0.0, "vtoi_u2": 0.0, "vtoi_c0": 1.0, "vtoi_c1": 0.0, "vtoi_c2": 0.0,
-    "core_iu_ref": 0.6 / 54.7e3, "core_f0": 1.0, "core_u1": 0.0, "core_u2": 0.0, "core_u3": 0.0, "core_u4": 0.0,
+    "core_iu_ref": 0.6 / 55.2e3, "core_f0": 1.0, "core_u1": 0.0, "core_u2": 0.0, "core_u3": 0.0, "core_u4": 0.0,
     "core_s1": 0.0, "core_su": 0.0, "core_s2": 0.0, "core_i1": 0.0, "core_i2": 0.0, "core_i3": 0.0, "ea_i0": 0.0,
 }
 
 # the parameters that the fake plant's functions imply (tests/cases/fake_model_ngspice.py)
 FAKE = dict(IDEAL, sense_v1=0.02, sense_i1=-0.001, conv_g0=1.0005, conv_v1=0.001, vtoi_u0=0.996, vtoi_u1=0.01,
-            vtoi_c0=1.001, core_iu_ref=0.996 * 0.6 / 54.7e3, core_f0=1.01, core_u1=0.05, core_s1=-0.1,
+            vtoi_c0=1.001, core_iu_ref=0.996 * 0.6 / 55.2e3, core_f0=1.01, core_u1=0.05, core_s1=-0.1,
             core_i1=-0.05, ea_i0=2e-9)
 
 
@@ -47,7 +47,7 @@ def reference_power(p, load, code=32, vdd=3.3, temperature=27.0, vctrl=0.6):
     rref = p["rref_base"] + sum(p[f"rref_seg{bit}"] for bit in range(6) if code >> bit & 1)
     rref *= factor(p, "rref_l", dv) * factor(p, "rref_t", dt)
     x = vctrl - 0.6
-    iu = p["vtoi_u0"] * (1 + p["vtoi_u1"] * x + p["vtoi_u2"] * x * x) * vctrl / 54.7e3
+    iu = p["vtoi_u0"] * (1 + p["vtoi_u1"] * x + p["vtoi_u2"] * x * x) * vctrl / 55.2e3
     iu *= factor(p, "vtoi_ul", dv) * factor(p, "vtoi_ut", dt)
     ictrl = p["vtoi_c0"] * (1 + p["vtoi_c1"] * x + p["vtoi_c2"] * x * x) * 3 * iu / 8
     ictrl *= factor(p, "vtoi_cl", dv) * factor(p, "vtoi_ct", dt)
@@ -97,7 +97,7 @@ def model_powers(tmp_path, osdi, parameters, loads=(500, 1000, 1500), code=32, v
 
 
 def ideal_power(code=32, vctrl=0.6):
-    return 100 * (72700 + 433 * code) * vctrl ** 2 / 54.7e3 ** 2 * 1e3
+    return 100 * (72700 + 433 * code) * vctrl ** 2 / 55.2e3 ** 2 * 1e3
 
 
 def test_model_alone_gives_the_ideal_power(tmp_path, osdi):
@@ -122,7 +122,7 @@ def test_model_follows_vctrl_squared(tmp_path, osdi):
     ("vtoi_u0", 1.01, 1.0201),
     ("vtoi_c0", 1.01, 1.01),
     ("rref_base", 72700.0 + 865.6, 1.01),
-    ("ea_i0", 41.1e-9, 1 - 41.1e-9 / (3 * 0.6 / 54.7e3 / 8)),
+    ("ea_i0", 41.1e-9, 1 - 41.1e-9 / (3 * 0.6 / 55.2e3 / 8)),
 ])
 def test_each_block_figure_moves_power_its_own_way(tmp_path, osdi, name, value, ratio):
     power = model_powers(tmp_path, osdi, dict(IDEAL, **{name: value}), loads=(1000,))[0]
@@ -233,13 +233,13 @@ def test_conveyor_copy_against_voltage():
 
 def test_vtoi_unit_and_control_currents():
     control = np.arange(0.25, 0.9501, 0.025)
-    unit = 0.996 * (1 + 0.01 * (control - 0.6)) * control / 54.7e3
+    unit = 0.996 * (1 + 0.01 * (control - 0.6)) * control / 55.2e3
     parameters = model.vtoi_parameters(control, unit, 1.001 * 3 * unit / 8)
     assert parameters["vtoi_u0"] == pytest.approx(0.996, rel=1e-9)
     assert parameters["vtoi_u1"] == pytest.approx(0.01, rel=1e-6)
     assert parameters["vtoi_c0"] == pytest.approx(1.001, rel=1e-9)
     assert parameters["vtoi_c1"] == pytest.approx(0, abs=1e-9)
-    assert parameters["iu_ref"] == pytest.approx(0.996 * 0.6 / 54.7e3, rel=1e-9)
+    assert parameters["iu_ref"] == pytest.approx(0.996 * 0.6 / 55.2e3, rel=1e-9)
 
 
 @pytest.mark.parametrize("slope", [-1e8, 1e8])

@@ -9,7 +9,7 @@ from pathlib import Path
 #   Rref = (72700 + 433 code)(1 + 1e-3 dT)(1 + 0.002 dV)
 #   N = 100 (1 + 0.02 (V - 1))(1 + 2e-5 dT)(I V / 1 mW)^-0.001, heater = 1 mA ((VDD - gate - 0.9) / 0.53)^2
 #   Iea = 2 nA + 0.01 nA/K dT, at GATE = VDD - 1.43 V, SUM = 0.88 V + 1 V/uA Iea
-#   IU = 0.996 (1 + 0.01 (VCTRL - 0.6)) VCTRL / 54.7 kOhm, Ictrl = 1.001 (3/8) IU
+#   IU = 0.996 (1 + 0.01 (VCTRL - 0.6)) VCTRL / 55.2 kOhm, Ictrl = 1.001 (3/8) IU
 #   IY = 1.0005 (1 + 0.001 (V - 1)) V / Rref(32)
 #   f = 1.01 exp(0.05 u - 0.1 s - 0.05 li)(1 - 0.001 dV), u = ln(IX/IY), s = sqrt(IX IY)/IU - 1,
 #   li = ln(IU / IU of the deck)
@@ -99,7 +99,7 @@ elif "V-to-I converter" in title:
     start, stop, step = map(float, re.search(r"^dc vcontrol (\S+) (\S+) (\S+)$", deck, re.M).groups())
     rows = []
     for control_v in frange(start, stop, step):
-        unit = 0.996 * (1 + 0.01 * (control_v - 0.6)) * control_v / 54.7e3
+        unit = 0.996 * (1 + 0.01 * (control_v - 0.6)) * control_v / 55.2e3
         rows.append((control_v, control_v, unit, 1.001 * 3 * unit / 8))
     write("vtoi.txt", ["control", "unit", "ictrl"], rows)
 

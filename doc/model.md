@@ -12,7 +12,7 @@ The loop holds the core's output equal to Ictrl at SUM, less the current that th
 |---|---|---|
 | IX = I(HTR) / N | aw_driver, aw_sense | sense ratio N against V(HTR) (quartic) and I(HTR) (power law) |
 | IY = V(HTR) g / Rref | aw_ccii, aw_rref | copy g against V(HTR) (cubic), Rref as base plus one step a bit |
-| IU = ku VCTRL / Rc | aw_vtoi | ku against VCTRL (quadratic), Rc = 54.7 kOhm |
+| IU = ku VCTRL / Rc | aw_vtoi | ku against VCTRL (quadratic), Rc = 55.2 kOhm |
 | Ictrl = kc (3/8) IU | aw_vtoi | kc against VCTRL (quadratic) |
 | IOUT = f 3 IX IY / (8 IU) | aw_tlcore | ln f against u = ln(IX/IY) (quartic), s = sqrt(IX IY)/IU - 1 (quadratic, with a u s term) and ln IU (cubic) |
 | Iea = Ictrl - IOUT | aw_ea | residual current at SUM |
