@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design. The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7. The linear heater guard, A6, was reviewed by one more reviewer with the requirements and the changed plan alone, who found R8-1 to R8-4. That review came after a first linear guard had been tried in simulation and dropped (see the note on the heater guard with an open heater), and before the guard that was built.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design. The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7. The linear heater guard, A6, was reviewed by one more reviewer with the requirements and the changed plan alone, who found R8-1 to R8-4. That review came after a first linear guard had been tried in simulation and dropped (see the note on the heater guard with an open heater), and before the guard that was built. The resistor cell, A10, which puts every resistor of aw_rref, aw_vtoi and aw_uvlo on fixed-width units and moves Rc into aw_rref, was reviewed the same way before design work, which found R11-1 to R11-5.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,28 @@ The architecture was reviewed before design work by reviewers who had no part in
      - The guard's level leaves less room above the 2.2 kOhm point at slow than the plan said, and the load step at the ss_res_low crossing may reach it.
      - The reference diodes run at a sixteenth of the guard's current density, which lifts the level to about VDD - 0.8 V and keeps flatness_wide at slow at 0.89%. The step bench at ss_res_low is in the note on the heater guard.
      - row flatness_wide; step bench at ss_res_low (outside CI)
+   * - A10 / R11-1
+     - medium
+     - The plan sized the unit of Rref and Rc from the kit's reference file (255 Ohm + 230.05 Ohm/um). The simulated kit gives 277.9 Ohm + 230.3 Ohm/um, and at l = 13.9 um the crossing of fast transistors with high passives was left with no reach.
+     - The unit's length comes from the drift bench's power at code 32 at slow and at fast. At l = 13.775 um both leave 2.49% of reach, and the crossings 0.57 and 0.59% (see the note on the resistor unit).
+     - drift bench at slow and fast (p32_mw); the crossings stay in signoff/pending
+   * - R11-2
+     - low
+     - The plan said the unit's ends cancel in Rref / Rc^2. With Rref = 25 units and Rc = 16 units at code 32, power goes as one over the unit, its head included.
+     - The cells claim no cancellation.
+     - rows untrimmed and trimmed
+   * - R11-3
+     - low
+     - The plan said the generic w=1 resistor makes no thermal noise. In the simulated kit both kinds make it, and only the reference file, loaded directly, gives none.
+     - No bench loads the kit's reference files.
+     - every deck takes its models from the sign-off tool's header, and none names a library file
+   * - R11-4
+     - medium
+     - The lock-out's six values fit whole units of one device only with a 1 kOhm unit, and values sized from the reference file came out 6.5 to 9% low in the simulated kit.
+     - Every lock-out resistor is a whole number of one w=0.35 l=4.21 unit (about 5.15 kOhm), counted from the kit's simulated values of the former resistors: R1 38 units and a parallel pair, R2 37, Rh 2, each Ra 55 and Rb 11.
+     - rows uvlo_trip, uvlo_release, ramp_peak and dip_peak; the uvlo bench at the crossings, outside CI
+   * - R11-5
+     - low
+     - With Rc in aw_rref, an op-amp that senses inside aw_vtoi has the route to Rc in series with Rc, about 0.3% of power for 100 um of narrow met1.
+     - The op-amp and the follower's source share the port RC, the top terminal of Rc. The cell asks for the sense wire to join the source's wire only at Rc's top contact, which no layout checks yet, since neither cell is drawn.
+     - loops bench, whose V-to-I loop closes through aw_rref (row inner_loops)

@@ -6,7 +6,7 @@ A PMOS driver with a 1:100 sense device feeds the heater. One current conveyor c
 
     P = (8/3) * N * Rref * IU * Ictrl = N * Rref * VCTRL^2 / Rc^2
 
-with N = 100, Rref = 86.6 kOhm at trim code 32, Rc = 54.7 kOhm, IU = VCTRL / Rc and Ictrl = 3 IU / 8. At VCTRL = 0.600 V an untrimmed part gives 1.023 mW at tt, which places the spread of untrimmed parts in the middle of the trim's reach, and the trim then sets 1 mW.
+with N = 100, Rref = 86.3 kOhm at trim code 32, Rc = 55.2 kOhm, IU = VCTRL / Rc and Ictrl = 3 IU / 8. Rref and Rc are whole numbers of one res_high_po_1p41 unit, whose length leaves the same reach for mismatch at slow and at fast. At VCTRL = 0.600 V an untrimmed part gives 1.0005 mW at tt, and the trim then sets 1 mW (see the note on the resistor unit).
 
 A supply lock-out holds the driver off below the supply range, a linear guard holds HTR still when the heater is open, and a clamp limits the current into a shorted heater. The [datasheet](doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners, the typical curves and the trim procedure.
 
@@ -39,9 +39,9 @@ A supply lock-out holds the driver off below the supply range, a linear guard ho
 | Cell | Function |
 |---|---|
 | aw_bias | constant-gm bias with start-up, unit currents of about 5 uA |
-| aw_vtoi | V-to-I converter (op-amp, follower, Rc) with cascoded IU and Ictrl outputs and a soft start of Ictrl |
+| aw_vtoi | V-to-I converter (op-amp and follower onto Rc in aw_rref) with cascoded IU and Ictrl outputs and a soft start of Ictrl |
 | aw_ccii | class-A CCII+ that copies V(HTR) onto Rref, equal cascoded X and Z outputs |
-| aw_rref | Rref = 72.7 kOhm + code x 433 Ohm, series binary trim with NMOS shorting switches |
+| aw_rref | Rref = 21 units + code x 1/8 unit (72.5 kOhm + code x 431 Ohm) with a series binary trim and NMOS shorting switches, and Rc of 16 units, in one 3.45 kOhm unit |
 | aw_sense | CCII that holds SNS at V(HTR), sinks the sense current and sources its copy |
 | aw_driver | 100 PMOS units and one sense unit |
 | aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells, drawn in layout/aw_tlcore.tcl |
@@ -64,7 +64,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. The resistor units of aw_rref, aw_vtoi and aw_uvlo came after that run, and the note on the resistor unit gives the rows that we ran on them with `signoff sim`. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|

@@ -50,6 +50,8 @@ The trim moves Rref from 72.7 kOhm (code 0) through 86.56 kOhm (code 32) to 72.7
 
 The architecture's error budgets require every other untrimmed error to stay within 1.4% at 27 C at the ss and ff corners. Rc now places an untrimmed part at +2.3% at tt, the middle of the trim's reach, and the slow_cold trim reads +3.66% at 27 C. At ss_res_low, dividing the 1.2194 mW by the res-low factor 1 / 0.852 leaves +3.9%. At ff_res_high, dividing 0.8856 mW by 1 / 1.139 leaves +0.9%. These remainders are arithmetic on the run's figures and not a separate run. Both crossings are listed in signoff/pending.
 
+With Rref and Rc made of one resistor unit, the drift bench at commit 0c5b5bb reads 1.1835 mW at code 32 and 27 C at ss_res_low, which the trim brings to 0.9985 mW at code 1, and 0.8708 mW at ff_res_high, brought to 1.0013 mW at code 62. Each leaves under 0.6% of reach for mismatch (see the note on the resistor unit). The figures above are from 2311c00, and the other benches have not been run at the crossings on that circuit.
+
 ## Supply rejection at ss_res_low
 
 On the first circuit the psrr row missed at ss_res_low (24.8 dB) because the core's PMOS cascodes left saturation there. Their gate was one NB bias unit across 124 kOhm, and with res low that drop grew. Once the cascode gate sat on a diode fed by a copy of IU (see the design review, A1), the bench read 29.3 dB at 57adb89. With the squarer at IB = IU/3 and the Miller capacitor at 9.5 pF it reads 34.7 dB, although the part delivers 1.259 mW. We did not trace the earlier miss block by block, since the row is now met there.

@@ -7,7 +7,7 @@ A PMOS driver with a 1:100 sense device feeds the heater. Two current conveyors 
 
     P = (8/3) N Rref IU Ictrl = N Rref VCTRL^2 / Rc^2
 
-with N = 100, Rc = 54.7 kOhm and Rref set by a 6-bit trim from 72.7 to 100 kOhm (86.6 kOhm at code 32). VCTRL = 0.600 V gives 1 mW. A supply lock-out holds the driver off below about 2.42 V, a linear guard holds HTR below about VDD - 0.8 V, and a clamp limits the current into a shorted heater.
+with N = 100, Rc = 55.2 kOhm and Rref set by a 6-bit trim from 72.5 to 99.6 kOhm (86.3 kOhm at code 32). VCTRL = 0.600 V gives 1 mW. A supply lock-out holds the driver off below about 2.42 V, a linear guard holds HTR below about VDD - 0.8 V, and a clamp limits the current into a shorted heater.
 
 ## Pins
 
@@ -109,7 +109,7 @@ Power error at 1 kOhm before trim (code 32) and after the production trim, over 
 The translinear core aw_tlcore as drawn by layout/aw_tlcore.tcl, 146,500 um^2.
 
 ## Trim procedure
-The trim sets Rref, and with it power, in 64 steps of 433 Ohm from 72.7 kOhm (code 0) to 100 kOhm (code 63), which spans -16% to +15.5% about code 32 in steps of 0.5%. The code arrives on T0 to T5 as static CMOS levels, T5 the most significant bit, and power rises with the code.
+The trim sets Rref, and with it power, in 64 steps of 431 Ohm from 72.5 kOhm (code 0) to 99.6 kOhm (code 63), which spans -16% to +15.5% about code 32 in steps of 0.5%. The code arrives on T0 to T5 as static CMOS levels, T5 the most significant bit, and power rises with the code.
 
 1. Hold the part at 27 C with VDD = 3.3 V, VCTRL = 0.600 V and 1 kOhm on HTR.
 2. Search from the most significant bit: set each bit in turn, measure power, and keep the bit when power stays at or below 1 mW.
