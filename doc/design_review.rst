@@ -374,26 +374,26 @@ The architecture was reviewed before design work by reviewers who had no part in
      - trim and drift benches; a test that no cell uses the generic device
    * - R11-1
      - medium
-     - The plan sized the unit from the per-width model files. The simulated kit gives 277.9 Ohm plus 230.3 Ohm/um, and with ff transistors and high resistors a unit of l=13.9 leaves no reach at 27 C.
-     - The unit's length is set in simulation with the kit that signoff loads. About l=13.79 um centres tt on code 32 and leaves about 2.3% of reach at slow and fast and 0.75% at the crossings.
-     - drift bench at slow and fast (p32_mw and the codes); crossing runs
+     - The plan sized the unit of Rref and Rc from the kit's reference file (255 Ohm + 230.05 Ohm/um). The simulated kit gives 277.9 Ohm + 230.3 Ohm/um, and at l = 13.9 um the crossing of fast transistors with high passives was left with no reach.
+     - The unit's length comes from the drift bench's power at code 32 at slow and at fast. At l = 13.775 um both leave 2.49% of reach, and the crossings 0.57 and 0.59% (see the note on the resistor unit).
+     - drift bench at slow and fast (p32_mw); the crossings stay in signoff/pending
    * - R11-2
      - low
-     - The end resistance is 6.4% of the unit, has no temperature coefficient and carries 37% of the unit's variance, so end resistances do not cancel in Rref / Rc^2.
-     - The claim is dropped. The budget takes sigma(P) = 0.30% from the resistors at code 32.
-     - note on the spread before trim
+     - The plan said the unit's ends cancel in Rref / Rc^2. With Rref = 25 units and Rc = 16 units at code 32, power goes as one over the unit, its head included.
+     - The cells claim no cancellation.
+     - rows untrimmed and trimmed
    * - R11-3
      - low
-     - The plan said that the generic w=1 model makes no noise. In the kit that signoff loads both make thermal noise (7.6 nV/rtHz for a 3.48 kOhm unit).
-     - The claim is dropped.
-     - none needed
+     - The plan said the generic w=1 resistor makes no thermal noise. In the simulated kit both kinds make it, and only the reference file, loaded directly, gives none.
+     - No bench loads the kit's reference files.
+     - every deck takes its models from the sign-off tool's header, and none names a library file
    * - R11-4
      - medium
-     - The lock-out's six values fit whole 0.35 um units only with a 1 kOhm unit, shorter than the device's end allows, and parts sized from the per-width files come out 6.5 to 9% low.
-     - The lock-out's resistors are sized from the simulated kit, and its trip and release are centred again with the uvlo bench.
-     - rows uvlo_trip, uvlo_release, ramp_peak and dip_peak
+     - The lock-out's six values fit whole units of one device only with a 1 kOhm unit, and values sized from the reference file came out 6.5 to 9% low in the simulated kit.
+     - Every lock-out resistor is a whole number of one w=0.35 l=4.21 unit (about 5.15 kOhm), counted from the kit's simulated values of the former resistors: R1 38 units and a parallel pair, R2 37, Rh 2, each Ra 55 and Rb 11.
+     - rows uvlo_trip, uvlo_release, ramp_peak and dip_peak; the uvlo bench at the crossings, outside CI
    * - R11-5
      - low
-     - With Rc in aw_rref the wire between the cells sits in series with Rc if the op-amp senses inside aw_vtoi. 100 um of met1 at 0.14 um costs 0.32% of power.
-     - The op-amp senses the top of Rc, or the wire is wide.
-     - trim bench (untrimmed row)
+     - With Rc in aw_rref, an op-amp that senses inside aw_vtoi has the route to Rc in series with Rc, about 0.3% of power for 100 um of narrow met1.
+     - The op-amp and the follower's source share the port RC, the top terminal of Rc. The cell asks for the sense wire to join the source's wire only at Rc's top contact, which no layout checks yet, since neither cell is drawn.
+     - loops bench, whose V-to-I loop closes through aw_rref (row inner_loops)
