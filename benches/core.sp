@@ -33,7 +33,7 @@ vout sum iout 0
 iictrl vdd sum dc {3 * iu / 8}
 rictrl vdd sum 20meg
 xuvlo vdd 0 pb off offb aw_uvlo
-xea vdd 0 sum htr gate pb nb off offb aw_ea
+xea vdd 0 sum htr gate pb nb off offb gate aw_ea
 vheater htr 0 1.0
 cgate gate vdd 3p
 

@@ -19,14 +19,16 @@ rt5 t5 supply 10k
 * BLOCKS WITH AN INJECTION POINT AT GATE
 * The blocks are wired as in answatt, with a series voltage source and a shunt current source between
 * the amplifier's output and the driver's gate. The loop stays closed for the operating point, and the
-* two injections give the loop gain without the loading error of a single one.
+* two injections give the loop gain without the loading error of a single one. The guard's gate pin of
+* aw_ea sits on the driver's side, so that the break also cuts the guard's path through its gate.
 xbias vdd 0 pb nb pc nc aw_bias
 xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
 xuvlo vdd 0 pb off offb aw_uvlo
-xea vdd 0 sum htr amp pb nb off offb aw_ea
+xea vdd 0 sum htr amp pb nb off offb gate aw_ea
 vinject amp gate dc 0 ac 1
 iinject 0 gate dc 0 ac 0
-xdriver vdd gate htr sns aw_driver
+xdriver vdd gate htr sns lim aw_driver
+xclamp vdd 0 lim iu sum t0 t1 t2 t3 t4 t5 aw_clamp
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref

@@ -20,21 +20,24 @@ rt5 t5 supply 10k
 xbias vdd 0 pb nb pc nc aw_bias
 xvtoi vdd 0 vctrl pb nb pc sum iu off offb gate aw_vtoi
 xuvlo vdd 0 pb off offb aw_uvlo
-xea vdd 0 sum htr gate pb nb off offb aw_ea
-xdriver vdd gate htr sns aw_driver
+xea vdd 0 sum htr gate pb nb off offb gate aw_ea
+xdriver vdd gate htr sns lim aw_driver
+xclamp vdd 0 lim iu sum t0 t1 t2 t3 t4 t5 aw_clamp
 xsense vdd 0 htr sns ix pb nb pc nc aw_sense
 xccii vdd 0 htr rref iy pb nb pc nc aw_ccii
 xrref rref 0 vdd t0 t1 t2 t3 t4 t5 aw_rref
 xcore vdd 0 ix iy iu sum pb aw_tlcore
-rheater htr 0 {rheater}
+rheater htr hsense {rheater}
+vsense hsense 0 0
 cheater htr 0 10p
 
 * REPLICA CONVEYORS
 * A second driver on the same GATE feeds a second heater with ripple in series, and a second pair of
 * conveyors follows it into core-like input diodes. The power loop does not see this ripple, so each
 * conveyor's follower gain H gives its own loop gain as H / (1 - H). The sweep starts at 100 kHz, because
-* below that the pairs' common-mode error, not the loop, sets H - 1.
-xdriver2 vdd gate htr2 sns2 aw_driver
+* below that the pairs' common-mode error, not the loop, sets H - 1. The second clamp unit sinks into
+* VSS, since a second clamp on SUM would close a loop that the circuit does not have.
+xdriver2 vdd gate htr2 sns2 0 aw_driver
 rheater2 htr2 ripple {rheater}
 vripple ripple 0 dc 0 ac 1
 cheater2 htr2 0 10p
@@ -53,7 +56,8 @@ set num_threads=1
 optran 0 0 0 20n 60u 10u
 op
 * both powers are scaled to the 1 mW setting, so that one window serves every setting
-let p_op_mw = v(htr) * v(htr) / {rheater} * 1e3 * (0.6 / {vctrl})^2
+* the heater current comes from its meter, since ngspice leaves {rheater} unset in this section
+let p_op_mw = v(htr) * i(vsense) * 1e3 * (0.6 / {vctrl})^2
 let p2_op_mw = v(htr2) * i(vripple) * 1e3 * (0.6 / {vctrl})^2
 let bias_mv = v(xbias.src) * 1e3
 print p_op_mw p2_op_mw bias_mv

@@ -10,8 +10,11 @@ xvtoi VDD VSS VCTRL PB NB PC SUM IU OFF OFFB GATE aw_vtoi
 xuvlo VDD VSS PB OFF OFFB aw_uvlo
 
 * HEATER DRIVE
-xea VDD VSS SUM HTR GATE PB NB OFF OFFB aw_ea
-xdriver VDD GATE HTR SNS aw_driver
+xea VDD VSS SUM HTR GATE PB NB OFF OFFB GATE aw_ea
+xdriver VDD GATE HTR SNS LIM aw_driver
+
+* SHORT-CURRENT CLAMP
+xclamp VDD VSS LIM IU SUM T0 T1 T2 T3 T4 T5 aw_clamp
 
 * CURRENT SENSE
 xsense VDD VSS HTR SNS IX PB NB PC NC aw_sense

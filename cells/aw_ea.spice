@@ -1,6 +1,6 @@
-* Current-input error amplifier with heater guard and gate clamp
+* Current-input error amplifier with heater guard
 
-.subckt aw_ea VDD VSS SUM HTR GATE PB NB OFF OFFB
+.subckt aw_ea VDD VSS SUM HTR GATE PB NB OFF OFFB GUARDGATE
 
 * CASCODE GATE
 * vb sits one input Vgs above a diode, which holds SUM near 0.9 V
@@ -11,7 +11,7 @@ xmbd level level VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=10.8 as=10.8 p
 * INPUT STAGE
 * wide common gate with its body at the source for about 10 kOhm at SUM
 * the RC on the sink gate matches the pole of the load mirror, so that ripple on NB cancels at SUM
-xrsinkgate NB sinkgate VSS sky130_fd_pr__res_high_po w=1 l=120
+xrsinkgate NB sinkgate VSS sky130_fd_pr__res_high_po_0p69 l=82.45
 xcsinkgate sinkgate VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmsink SUM sinkgate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
 xmin first vb SUM SUM sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
@@ -39,31 +39,19 @@ xmosink2 GATE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=1
 
 * COMPENSATION
 * 9.5 pF puts the power loop's crossover near 0.7 MHz, below the core's poles, and 15 kOhm adds a zero near 1.1 MHz
-xrz first zero VSS sky130_fd_pr__res_high_po w=1 l=45
+xrz first zero VSS sky130_fd_pr__res_high_po_0p69 l=30.73
 xcc zero GATE sky130_fd_pr__cap_mim_m3_1 w=69 l=69
 
-* CLAMP
-* a quarter driver unit into 146 kOhm holds a shorted heater at 2.1 to 2.7 mA
-* the threshold is a Vgs over a poly resistor, because the bias units vary 2.7:1 over the corners
-xmrep limit GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
-xrlimit limit VSS VSS sky130_fd_pr__res_high_po w=1 l=450
-xmpull first limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
-* a matched copy draws the same leakage from the mirror side, and a limiter of about 0.3 uA keeps it from cancelling a real trip
-xmcancel capped limit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2
-xmcap mirror NB capped VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
 * GUARD
-* A linear clamp on HTR through the loop's own input. The guard conducts once HTR passes gref by one
-* Vsg, and its copy sunk from SUM reads as excess power. While it conducts it loads HTR with its gm,
-* so an open heater leaves the Miller pole as the guard loop's only low pole.
-* two diodes at a sixteenth of the guard's current density put its level near VDD - 0.8 V, where its
-* leakage at the 2.2 kOhm point at slow stays below 0.1% of power
-xmgup gmid gmid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=72 as=72 pd=241.2 ps=241.2
-xmglow gref gref gmid gmid sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=72 as=72 pd=241.2 ps=241.2
-* a quarter NB unit, about 1 uA, for the diodes' low density
-xmgref gref NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* near weak inversion at the 30 uA it carries with the heater open, so the level moves little with Ictrl
-xmguard gdrain gref HTR HTR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=120 as=120 pd=401.2 ps=401.2
+* A linear clamp on HTR through the loop's own input. The guard has its source and n-well at HTR and
+* its gate on GUARDGATE, which the top level ties to GATE, so that a loop bench can break the driver's
+* gate and the guard's gate at one point. The guard conducts once HTR - GATE passes its threshold, close
+* to where the driver leaves saturation. Its copy sunk from SUM reads as excess power. While it conducts
+* it loads HTR with its gm, so an open heater leaves the Miller pole as the guard loop's only low pole.
+* With the heater open it carries 8 (Ictrl - IOUT), up to 3 IU. At W/L 10 against the clamp unit's 3,
+* the clamp unit then carries at most 0.9 IU, below the clamp's threshold of 1.56 IU, so the guard
+* alone holds an open heater.
+xmguard gdrain GUARDGATE HTR HTR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 * 8:1 down keeps the guard loop's crossover near 1 MHz
 xmgd1 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
 xmgd2 gdrain gdrain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
@@ -103,11 +91,7 @@ cw8 rupper VSS 5f
 cw9 replica VSS 5f
 cw10 cascode VSS 5f
 cw11 zero VSS 10f
-cw12 limit VSS 10f
-cw13 capped VSS 5f
-cw14 gref VSS 10f
 cw15 sinkgate VSS 5f
 cw16 fclamp VSS 2f
-cw17 gmid VSS 5f
 cw18 gdrain VSS 10f
 .ends aw_ea

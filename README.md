@@ -22,6 +22,7 @@ A supply lock-out holds the driver off below the supply range, a linear guard ho
                            ^                |                    |
                            +--- guard ------+                    v Y
                                             IY <---- aw_ccii --> RREF --> aw_rref <-- T0..T5
+ aw_driver --LIM--> aw_clamp --> SUM, its threshold set by IU and T0..T5
  aw_bias --> PB NB PC NC to every block
 ```
 
@@ -43,9 +44,10 @@ A supply lock-out holds the driver off below the supply range, a linear guard ho
 | aw_ccii | class-A CCII+ that copies V(HTR) onto Rref, equal cascoded X and Z outputs |
 | aw_rref | Rref = 72.7 kOhm + code x 433 Ohm, series binary trim with NMOS shorting switches |
 | aw_sense | CCII that holds SNS at V(HTR), sinks the sense current and sources its copy |
-| aw_driver | 100 PMOS units and one sense unit |
+| aw_driver | 100 PMOS units, one sense unit and one clamp unit |
 | aw_tlcore | translinear core, NMOS in strong inversion, upper loop devices in isolated p-wells, drawn in layout/aw_tlcore.tcl |
-| aw_ea | common-gate current input at SUM, Miller stage referred to VDD, linear HTR guard into SUM, GATE clamp, and the lock-out's clamps |
+| aw_ea | common-gate current input at SUM, Miller stage referred to VDD, linear HTR guard into SUM with its gate on GATE, and the lock-out's clamps |
+| aw_clamp | short-current clamp, a current rectifier that sinks G (I(LIM) - k IU (168 + code) / 200) from SUM |
 | aw_uvlo | supply lock-out, a divided supply against a Vbe plus Delta-Vbe threshold, trip near 2.42 V and release near 2.52 V |
 
 The top level cells/answatt.spice only wires these leaves.
