@@ -66,7 +66,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. The short-current clamp aw_clamp and the guard's gate on GATE came after that run, so the rows on faults and the guard below belong to the former GATE clamp and guard level. Their figures for the present circuit are in the note on the short-current clamp and headroom guard, from signoff sim on 62d3293. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|

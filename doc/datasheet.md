@@ -7,7 +7,7 @@ A PMOS driver with a 1:100 sense device feeds the heater. Two current conveyors 
 
     P = (8/3) N Rref IU Ictrl = N Rref VCTRL^2 / Rc^2
 
-with N = 100, Rc = 54.7 kOhm and Rref set by a 6-bit trim from 72.7 to 100 kOhm (86.6 kOhm at code 32). VCTRL = 0.600 V gives 1 mW. A supply lock-out holds the driver off below about 2.42 V, a linear guard holds HTR below about VDD - 0.8 V, and a clamp limits the current into a shorted heater.
+with N = 100, Rc = 54.7 kOhm and Rref set by a 6-bit trim from 72.7 to 100 kOhm (86.6 kOhm at code 32). VCTRL = 0.600 V gives 1 mW. A supply lock-out holds the driver off below about 2.42 V, a linear guard holds HTR just below VDD when the heater is open, and a clamp whose threshold follows the setting and the trim limits the current into a shorted heater.
 
 ## Pins
 
@@ -61,10 +61,13 @@ The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, 
 | Peak over regulated power, slow start | 1 ms ramp from 0 V | 1.0004 | 1.0007 | 1.0007 |  | at most 1.1 (own) | ramp_peak | extracted core |
 | Peak over regulated power, dip | supply to 2.2 V and back | 1.010 | 1.014 | 1.017 |  | at most 1.1 (own) | dip_peak | extracted core |
 | **Faults** |  |  |  |  |  |  |  |  |
-| Shorted heater current | 10 Ohm | 2.29 | 2.29 | 2.43 | mA | at most 3 (own) | short_current | extracted core |
-| HTR with the heater open | 1 MOhm, VCTRL 0.30 to 0.85 V | 1.77 | 2.51 | 2.94 | V |  |  | extracted core |
-| HTR peak to peak, heater open | last 10 us of a 20 us open | 0.015 | 0.024 | 0.024 | V | at most 0.1 (own) | open_heater | extracted core |
-| Guard loop phase margin | heater open, VCTRL 0.30 to 0.85 V | 87.1 | 93.1 | 108.7 | deg | at least 45 (own) | guard_margin | extracted core |
+| Shorted heater current | 10 Ohm | 2.18 | 2.38 | 2.69 | mA | at most 3 (own) | short_current | extracted core, signoff sim on 62d3293 |
+| Shorted heater current | 10 Ohm, VCTRL 0.85 V, trimmed code | 2.51 | 2.55 | 2.71 | mA |  |  | extracted core, signoff sim on 62d3293 |
+| Clamp onset | VCTRL 0.85 V, trimmed code | 2.27 | 2.36 | 2.36 | mA |  |  | extracted core, signoff sim on 62d3293 |
+| Clamp loop phase margin | 10 Ohm, VCTRL 0.30 to 0.85 V | 72.3 | 72.3 | 103.2 | deg |  |  | extracted core, signoff sim on 62d3293 |
+| HTR with the heater open | 1 MOhm, VCTRL 0.30 to 0.85 V | 2.69 | 3.29 | 3.59 | V |  |  | extracted core, signoff sim on 62d3293 with the first clamp sizing |
+| HTR peak to peak, heater open | last 10 us of a 20 us open | 0.000 | 0.000 | 0.000 | V | at most 0.1 (own) | open_heater | extracted core, signoff sim on 62d3293 |
+| Guard loop phase margin | heater open, VCTRL 0.30 to 0.85 V | 76.0 | 84.2 | 93.1 | deg | at least 45 (own) | guard_margin | extracted core, signoff sim on 62d3293 with the first clamp sizing |
 | Power after an open or a short | 35 us or more after reconnection | 0.944 | 1.023 | 1.131 | mW | 0.8696 to 1.1765 (own) | recovery_open, recovery_short | extracted core |
 | **Model and core** |  |  |  |  |  |  |  |  |
 | Model against transistors | largest gap, 0.5 to 1.5 kOhm, at the trimmed code | 0.015 | 0.015 | 0.045 | % | at most 1 | model | model and extracted core |
@@ -121,15 +124,15 @@ trim/trim.py is this procedure, run against ngspice through the sign-off header 
 ## Start-up, lock-out and faults
 - The circuit starts itself. aw_bias has a start-up, and aw_vtoi holds two thirds of Ictrl off until the driver conducts, so that heater power comes up without overshoot from a 10 us supply ramp.
 - Below the supply range aw_uvlo holds the driver off. It trips at 2.42 V and releases at 2.52 V, so that heater power rises at most 1.7% above its regulated value through a 1 ms supply ramp from 0 V and through a dip to 2.2 V.
-- With the heater open, a linear guard holds HTR near VDD - 0.8 V (1.8 to 2.9 V over the corners) and draws about 30 uA. Power comes back when the heater is reconnected.
-- A shorted heater draws 2.3 to 2.4 mA at the three corners, set by a clamp on GATE, and power comes back when the short is removed.
+- With the heater open, a linear guard whose gate is GATE holds HTR 6 to 8 mV below VDD and draws 8 (Ictrl - IOUT), at most 3 IU. Power comes back when the heater is reconnected.
+- A shorted heater draws 2.2 to 2.7 mA at 0.60 V and code 32, set by aw_clamp, whose threshold follows IU and the trim code, and power comes back when the short is removed. At 0.85 V it draws at most 2.71 mA at the trimmed code, and peaks of up to 3.54 mA at code 32 (see the note on the short-current clamp and headroom guard).
 
 ## Limits and open items
 Every binding row of the specification is met at every corner in the CI run above, and both of its sign-off runs end SIGNOFF PASS. The items that stay open are listed in signoff/pending, which CI prints.
 
 - The setting range is a stretch row and is missed. Power follows VCTRL^2 only within 4.7 to 5.9% from 0.25 to 2 mW, against a stretch goal of 3%, because the core's own error and the ratio of the cascoded copies change with its currents. At 1 mW, the only setting that the specification fixes, every row is met.
 - The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run, with a sigma of 4.4%.
-- At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the shorted heater draws 3.24 mA at ss with resistors low, against our own 3 mA (one run outside CI, in the note on the heater guard).
+- At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the shorted heater draws 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
 - PMOS units without a cascode at VSS-referred nodes move by 3 to 8% per volt of supply. Their effect on power is within the headroom row, and the feeds are not traced one by one.
 - Quiescent current, which the specification states at tt, reads 400.2 uA at fast (3.6 V, 70 C) in the CI run.
 
