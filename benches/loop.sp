@@ -44,7 +44,7 @@ set num_threads=1
 optran 0 0 0 20n 60u 10u
 op
 * scaled to the 1 mW setting, so that one window serves every setting
-let p_op_mw = v(htr) * i(vsense) * 1e3 * (0.6 / {vctrl})^2
+let p_op_mw = v(htr) * i(vsense) * 1e3 * (0.6 / v(control))^2
 let bias_mv = v(xbias.src) * 1e3
 print p_op_mw bias_mv
 ac dec 40 1k 100meg
