@@ -12,3 +12,5 @@ We cut the Miller capacitor to 0.24 pF of MiM, and the lag of IX fell to 15 degr
 A later step to l=4 for the sink and its copy, to halve the spread of the sense ratio over 20 seeds, loaded the gate node so much that the conveyor's margin fell to 2 degrees at fast. The final cell uses l=2 with 0.39 pF, which gives 70 degrees at tt and 56 degrees at fast in the loops bench.
 
 The sink and copy later went to w=10 l=4, which halves their current mismatch at the same gate area (see the note on the spread before trim). Their gm fell by about half, so 13 kOhm no longer exceeded 1/gm and the zero moved into the right half plane. The margin at fast fell from 57 to 14 degrees (loops bench). With 32 kOhm and 0.51 pF the loops bench gives 73 degrees at tt, 78 at slow and 58 at fast, from the schematic.
+
+With the sink and copy at w=40 l=4 the capacitor went to 0.65 pF and the pairs' tails to a quarter unit (see the note on the sense loop crossover).
