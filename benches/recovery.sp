@@ -41,6 +41,12 @@ let p_short_mw = p3 * 1e3
 let i_short_ma = i_short * 1e3
 print p_start_mw p_open_mw p_short_mw i_short_ma
 
+* SCALED TO THE 1 MW SETTING
+* so that one window judges the recovery from a short at every setting
+meas tran setting_v avg v(control) from=195u to=200u
+let p_short_scaled_mw = p_short_mw * (0.6 / setting_v)^2
+print p_short_scaled_mw
+
 * OPEN HEATER
 meas tran htr_max max v(htr) from=70u to=80u
 meas tran htr_min min v(htr) from=70u to=80u
