@@ -27,7 +27,7 @@ cheater htr 0 10p
 
 .control
 set num_threads=1
-save htr load
+save htr load control
 tran 10n 200u uic
 let p_heater = v(htr) * v(htr) / v(load)
 let i_heater = v(htr) / v(load)

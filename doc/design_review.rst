@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design. The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7. The linear heater guard, A6, was reviewed by one more reviewer with the requirements and the changed plan alone, who found R8-1 to R8-4. That review came after a first linear guard had been tried in simulation and dropped (see the note on the heater guard with an open heater), and before the guard that was built. Four changes for the operating area that the datasheet offers and for drawable resistors were then planned: A7, a short-current clamp whose threshold follows the setting; A8, a heater guard whose gate is GATE, so that it trips when the driver runs out of headroom; A9, a sense cascode gate from a replica at the sink's density; and A10, Rc and Rref in one cell of one fixed-width resistor unit. Three fresh reviewers, each with the requirements and the changed plan alone, took A7, A8 with A9, and A10, and ran small decks of their own on the kit's models. They found R9-1 to R9-6, R10-1 to R10-5 and R11-1 to R11-5. The fixes in those rows are the plan that design work starts from. None of A7 to A10 is built yet, so the covering benches are the ones planned, and signoff/pending lists each change.
+The architecture was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names a failing case that they showed, the fix now in the design, and the bench or run that shows the fix. A second review of the plan added the findings R2-1 to R2-3. The review of the first circuit added RV1 to RV8, of which the rows below cover those that changed the design. The changes of the architecture that followed (A1, the core's cascode gate, and A2, the cascoded bias) were reviewed before design work by one more reviewer with the requirements and the changed plan alone, who found R3-1 to R3-7. Two later changes of the core, A3 (a constant offset on the inputs of the geometric mean) and A4 (the squarer's bias at IU/3 with Ictrl at 3 IU/8), were each reviewed the same way before design work, which found R4-1 to R4-4 and R5-1 to R5-4. The supply lock-out, A5, was reviewed twice before design work. The first plan, a replica of the core's stack top with a current comparator, was dropped after R6-1 to R6-8. The second, a bandgap-referenced comparator, was built with the fixes of R7-1 to R7-7. The linear heater guard, A6, was reviewed by one more reviewer with the requirements and the changed plan alone, who found R8-1 to R8-4. That review came after a first linear guard had been tried in simulation and dropped (see the note on the heater guard with an open heater), and before the guard that was built. Four changes for the operating area that the datasheet offers and for drawable resistors were then planned: A7, a short-current clamp whose threshold follows the setting; A8, a heater guard whose gate is GATE, so that it trips when the driver runs out of headroom; A9, a sense cascode gate from a replica at the sink's density; and A10, Rc and Rref in one cell of one fixed-width resistor unit. Three fresh reviewers, each with the requirements and the changed plan alone, took A7, A8 with A9, and A10, and ran small decks of their own on the kit's models. They found R9-1 to R9-6, R10-1 to R10-5 and R11-1 to R11-5. All four were then built with the fixes in those rows, and the rows of the operating area in signoff/answatt.toml cover them.
 
 .. list-table::
    :header-rows: 1
@@ -305,28 +305,28 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - RV9 / A7
      - high
      - The short-current clamp acts in the offered area. At VCTRL = 0.85 V into 0.5 kOhm power lies 9.5% (slow), 11.5% (tt) and 13.0% (fast) below its 1 kOhm value, because the clamp's replica takes over near 1.9 mA.
-     - A7. A driver unit on GATE feeds a current rectifier against a multiple of IU, and the excess is sunk from SUM. The old replica, its poly resistor and the pull-down on the first stage go.
-     - area bench (onset, short current and clamp current at the trimmed code), recovery bench, guard bench into a 10 Ohm heater
+     - A7. A clamp unit of the driver (xmlim) feeds the current rectifier aw_clamp against a multiple of IU, and four times the excess is sunk from SUM. The old replica, its poly resistor and the pull-down on the first stage are gone.
+     - rows area_high, clamp_leak, clamp_onset, short_current_high, short_current and clamp_margin
    * - R9-1
      - high
      - A threshold of k IU follows 1/Rc, while the trim fixes the heater current. Rc spans 47.3 to 64.3 kOhm over the corners and temperature, so at 0.85 V no k gives both a 2.0 mA onset and a 3 mA short (2.91 to 3.34 mA for k of 1.6 to 1.7).
-     - The reference is k IU (168 + code) / 200, binary-weighted and switched by T0 to T5, so that the 27 C trim cancels the sheet spread in the threshold.
-     - area bench at every corner (onset_ma and short_ma)
+     - The reference is k IU (168 + code) / 200 with k = 1.5625, a base and six binary-weighted parts switched by T0 to T5, so that the 27 C trim cancels the sheet spread in the threshold.
+     - rows clamp_onset and short_current_high
    * - R9-2
      - high
      - In a 10 Ohm short V(HTR) is about 30 mV. The sense sink cannot pull X that low, the conveyor's output rails and the copy carries 74 to 190 uA whatever the heater current, so at 0.30 V the power loop turns the driver off and recovery rests on the pair's offset.
-     - Cap the sense copy in a short below the current at which the core's output equals Ictrl at 0.30 V. Rows for recovery from a short at 0.30 and 0.85 V.
-     - area bench (the 0.30 V states follow a short), recovery bench at 0.30 and 0.85 V
+     - A diode from G to Y in aw_sense holds G one threshold above V(HTR), which caps the copy at 10 to 17 uA in a short and passes under 2 nA in the operating area (see the note on the sense conveyor with a shorted heater).
+     - row recovery_short_setting at 0.30 and 0.85 V; row area_low, whose 0.30 V states follow a short
    * - R9-3
      - medium
      - From GATE to SUM the clamp has 140 to 259 uS against the power loop's 47 uS at most, so its loop crosses at 1.8 to 6 MHz, where aw_ea's higher poles are not placed by the plan.
-     - The clamp's gain G is chosen from the loop's margin, and the loop is measured into a 10 Ohm heater.
-     - guard bench with a 10 Ohm heater at 0.30, 0.60 and 0.85 V
+     - G = 4, chosen from the loop's margin into a 10 Ohm heater.
+     - row clamp_margin (guard bench with a 10 Ohm heater at 0.30, 0.60 and 0.85 V)
    * - R9-4
      - medium
      - The replica's drain sits 0.7 V from the driver's at the onset and 0.94 V in a short. With 2.4 to 10%/V of output conductance the replica reads up to 9% high at the onset at fast.
-     - The spread is budgeted in the choice of k, or LIM is held near V(HTR).
-     - area bench at fast (onset_ma)
+     - The spread is budgeted in the choice of k. LIM is not held near V(HTR).
+     - row clamp_onset at fast
    * - R9-5
      - low
      - At 0.4 kOhm and 0.6 V, IX/IU reaches 1.65 at slow, so a threshold of 1.6 IU takes 5% of power and fails the stretch row.
@@ -335,43 +335,43 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - R9-6
      - low
      - From GATE = 0 with HTR at VDD the replica sources 127 to 268 uA while the driver carries none, and the rectifier sinks 110 to 530 times Ictrl from SUM.
-     - Cap the mirror's output, and run that start at slow and fast.
-     - recovery bench (row recovery_start) at every corner
+     - A device in series with the SUM sink, its gate on IU, caps the clamp's current into SUM near 2 IU.
+     - row recovery_start at every corner
    * - RV10 / A8
      - medium
      - The heater guard conducts at 2 mW into 1.5 kOhm at slow (HTR 1.677 V against a level of 1.77 to 1.9 V), and power there lies 3.9% below its 1 kOhm value.
-     - A8. The guard device keeps its source at HTR and takes GATE as its gate, so it conducts once the driver leaves saturation. The VDD-referred level goes.
-     - area bench (guard current at every regulated point), recovery and guard benches
+     - A8. The guard device keeps its source at HTR and takes GATE, on its own pin of aw_ea, as its gate, so it conducts once the driver runs out of headroom. The VDD-referred level is gone.
+     - rows area_high, guard_leak, open_heater, recovery_open and guard_margin
    * - R10-1
      - high
      - At 0.25 mW into 0.5 kOhm (7.07 uA, X = 0.354 V) a cascode gate of Vgs + Vov + 50 mV leaves the cascode in triode at every corner (-32 to -103 mV), because its threshold lies 0.13 to 0.15 V above the sink's, mostly from body effect. The copy then reads 1.2 to 2.2% high.
-     - Sink and copy of w=40 l=4, and the cascode gate from a stacked replica at I(HTR)/400 (a w=10 l=1 diode over a w=2 l=4 device), so that the body effect tracks. The sense loop's margin is measured again.
-     - area bench (sense_margin_mv), loops bench at 0.5, 1 and 1.5 kOhm and 0.30 to 0.85 V
+     - Sink and copy of w=40 l=4, and the cascode gate from a stacked replica at I(HTR)/400 (a w=10 l=1 diode over a w=2 l=4 device), so that the body effect tracks. The pair tails went to a quarter unit and the Miller capacitor to 0.65 pF to keep the sense loop's margin (see the note on the sense loop's crossover).
+     - rows sense_saturation and inner_loops_area
    * - R10-2
      - medium
      - Start currents of 0.25 to 1 uA raise the cascode gate by 29 to 108 mV against a window of 120 mV.
-     - A start current of 0.1 uA or less, kept so that a cascode gate at 0 V is not a stable state.
-     - area bench (sense_margin_mv); function bench (start-up)
+     - A start current of 0.06 to 0.1 uA from a w=0.42 l=20 PMOS on PB, so that a cascode gate at 0 V is not a stable state.
+     - rows sense_saturation, startup and startup_peak
    * - R10-3
      - medium
      - With the heater open at 0.85 V the guard must sink 39.5 uA at 2.7 V. A w=0.42 l=1 guard gives at most 18.2 uA, so the clamp would hold the open heater at 203 to 224 uS.
-     - The guard is sized from the open heater (w=6 l=1). It then leaks at most 0.54 nA at the worst regulated point, against 46.6 nA.
-     - recovery bench (open_heater, recovery_open), guard bench
+     - The guard is sized from the open heater. It is w=10 l=1, above the reviewer's w=6, because the guard holds an open heater alone only while its W/L exceeds 9/k.
+     - rows open_heater, recovery_open, guard_leak and guard_margin
    * - R10-4
      - low
      - The guard's threshold is not the driver's (0.995 against 1.115 V at ss, 0 C). At the first instant of the 2 mW step the driver stays saturated and the guard carries under 1% of Ictrl.
      - The plan no longer claims that the guard switches with the driver or takes the step.
-     - step bench at 0.85 V
+     - row load_step_high
    * - R10-5
      - low
      - With the heater open HTR sits about 6 mV below VDD and carries the supply's ripple, so bench ripple above 0.1 V would fail the open_heater row whatever the design.
-     - The recovery bench has no ripple. The datasheet will say that an open heater's HTR follows VDD.
+     - The recovery bench has no ripple. The datasheet says that an open heater's HTR sits just below VDD.
      - recovery bench (row open_heater)
    * - RV13 / A10
      - high
      - Rc is one w=1 strip in aw_vtoi and Rref 50 w=1 units in aw_rref. Magic draws neither width, and the two cannot match, while power follows Rref / Rc^2.
      - A10. Rc joins Rref in aw_rref, both in units of one 1.41 um res_high_po device (base 21, LSB 8 in parallel, Rc 16). Every other resistor moves to a fixed-width device.
-     - trim and drift benches; a test that no cell uses the generic device
+     - rows untrimmed, trimmed and drift; tests/test_cells.py, which fails on any resistor that is not a fixed-width device
    * - R11-1
      - medium
      - The plan sized the unit of Rref and Rc from the kit's reference file (255 Ohm + 230.05 Ohm/um). The simulated kit gives 277.9 Ohm + 230.3 Ohm/um, and at l = 13.9 um the crossing of fast transistors with high passives was left with no reach.
