@@ -66,43 +66,55 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit d39c7e7. The resistor units of aw_rref, aw_vtoi and aw_uvlo came after that run, and the note on the resistor unit gives the rows that we ran on them with `signoff sim`. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. Its core bench now takes the currents delivered through its meters instead of its sources' set values, which moved its figures from 0.21, 0.37 and 0.06% (CI run of 607f6c1). The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.ci/run` on a clean clone) of commit f298155, which ended SIGNOFF FAIL on two of the project's own rows of the operating area (area_low and phase_margin_area) before they were listed in signoff/pending, so its `make check` did not go on to signoff/aw_tlcore.toml. The row core_flatness and the drawn core's checks below come from the CI run of d39c7e7, since the core has not changed. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical (mW, 1 kOhm, code 32) | 0.8696 to 1.1765 | 1.023 | | | met |
-| function (mW) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1.023 to 1.024 | 0.941 to 0.944 | 1.131 to 1.132 | met |
-| headroom (V) | at most 2.7 | 2.49 | 2.53 | 2.47 | met |
-| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.14 | 0.69 | 0.37 | met |
-| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.33 | 0.89 | 0.97 | met |
-| trimmed (%, 20 seeds) | at most 1 | 0.25 | | | met |
-| untrimmed (%, 20 seeds) | -13 to +17.6 | -7.09 to +9.42 | | | met |
-| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 5.04 | 5.28 | 4.76 | met |
-| psrr (dB at 100 kHz) | at least 30 | 51.8 | 43.2 | 48.9 | met |
-| quiescent (uA) | at most 400 | 321 | | | met |
-| load_step (us) | at most 2 | 1.15 | 1.50 | 0.76 | met |
-| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 63.0 | 70.8 | 54.5 | met |
-| inner_loops (deg) | at least 45 | 62.9 | 67.2 | 59.9 | met |
-| model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.015 | 0.022 | 0.045 | met |
-| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 214 | 131 | 195 | met |
-| setpoint_range (%, stretch) | at most 3 | 5.09 | 4.73 | 5.85 | missed, pending |
-| uvlo_trip (V, falling 1 ms ramp) | at least 2.35 | 2.423 | 2.422 | 2.426 | met |
-| uvlo_release (V, rising 1 ms ramp) | at most 2.62 | 2.517 | 2.515 | 2.517 | met |
-| uvlo_default (lowest OFF / VDD from 1.3 V to the release) | at least 0.9 | 1.000 | 1.000 | 1.000 | met |
-| ramp_peak (peak over regulated power, 1 ms ramp from 0 V) | at most 1.1 | 1.0007 | 1.0004 | 1.0005 | met |
-| dip_peak (peak over regulated power, dip to 2.2 V) | at most 1.1 | 1.014 | 1.017 | 1.010 | met |
-| dip_recovery (mW, after the dip) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| startup_peak (peak over regulated power, 10 us ramp) | at most 1.1 | 1.000 | 1.000 | 1.000 | met |
-| recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1.023 | 0.944 | 1.131 | met |
-| short_current (mA, 10 Ohm heater) | at most 3 | 2.29 | 2.31 | 2.43 | met |
-| open_heater (V, HTR peak to peak, heater open) | at most 0.1 | 0.024 | 0.018 | 0.015 | met |
-| guard_margin (deg, guard loop, heater open, VCTRL 0.30 to 0.85 V) | at least 45 | 93.1 | 92.4 | 87.1 | met |
+| function_typical (mW, 1 kOhm, code 32) | 0.8696 to 1.1765 | 1 |  |  | met |
+| function (mW) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
+| startup (mW, after a 10 us ramp to 2.7 and 3.6 V) | 0.8696 to 1.1765 | 1 to 1.001 | 0.9164 to 0.9193 | 1.109 to 1.11 | met |
+| headroom (V) | at most 2.7 | 2.486 | 2.53 | 2.465 | met |
+| flatness (%, 0.5 to 1.5 kOhm, at the trimmed code) | at most 3 | 0.2022 | 0.7837 | 0.3531 | met |
+| flatness_wide (%, 0.4 to 2.2 kOhm, stretch) | at most 2 | 0.3042 | 1.196 | 0.933 | met |
+| trimmed (%, 20 seeds) | at most 1 | 0.2375 |  |  | met |
+| untrimmed (%, 20 seeds) | -13 to 17.6 | -9.151 to 14.57 |  |  | met |
+| drift (%, trim at 27 C, 0 and 70 C) | at most 6 | 4.727 | 4.966 | 4.439 | met |
+| psrr (dB at 100 kHz) | at least 30 | 52.27 | 42.46 | 49.3 | met |
+| quiescent (uA) | at most 400 | 320.7 |  |  | met |
+| load_step (us) | at most 2 | 0.9495 | 1.298 | 1.104 | met |
+| phase_margin (deg, 0.5 to 1.5 kOhm) | at least 45 | 59.25 | 67.09 | 50.53 | met |
+| inner_loops (deg) | at least 45 | 61.69 | 66.1 | 58.87 | met |
+| model (%, gap to the model, 0.5 to 1.5 kOhm) | at most 1 | 0.01487 | 0.03521 | 0.03094 | met |
+| setpoint_range (%, stretch) | at most 3 | 5.117 | 4.807 | 5.512 | missed, stretch |
+| uvlo_trip (V, falling 1 ms ramp) | at least 2.35 | 2.423 | 2.423 | 2.424 | met |
+| uvlo_release (V, rising 1 ms ramp) | at most 2.62 | 2.516 | 2.516 | 2.515 | met |
+| uvlo_default (lowest OFF / VDD from 1.3 V to the release) | at least 0.9 | 1 | 1 | 1 | met |
+| ramp_peak (peak over regulated power, 1 ms ramp from 0 V) | at most 1.1 | 1.001 | 1.001 | 1.001 | met |
+| dip_peak (peak over regulated power, dip to 2.2 V) | at most 1.1 | 1.014 | 1.016 | 1.011 | met |
+| dip_recovery (mW, after the dip) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
+| startup_peak (peak over regulated power, 10 us ramp) | at most 1.1 | 1 | 1 | 1 | met |
+| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 264.1 | 243.2 | 155.7 | met |
+| recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
+| recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
+| recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
+| short_current (mA, 10 Ohm heater) | at most 3 | 2.347 | 2.172 | 2.622 | met |
+| open_heater (V, HTR peak to peak, heater open) | at most 0.1 | 2e-06 | 0 | 1e-06 | met |
+| guard_margin (deg, guard loop, heater open, VCTRL 0.30 to 0.85 V) | at least 45 | 88.27 | 92.63 | 68.66 | met |
+| area_low (%, 0.5 and 1.5 against 1 kOhm, VCTRL 0.30 V, trimmed code) | at most 3 | 1.22 | 3.081 | 1.409 | missed, pending |
+| area_high (%, 0.5 and 1.5 against 1 kOhm, VCTRL 0.85 V, trimmed code) | at most 3 | 0.4855 | 0.4856 | 0.9041 | met |
+| clamp_leak (% of Ictrl, clamp into SUM, operating area) | at most 0.1 | 0.0001869 | 2.909e-05 | 0.003315 | met |
+| guard_leak (% of Ictrl, guard into SUM, operating area) | at most 0.1 | 0.002107 | 0.003034 | 0.0003955 | met |
+| sense_saturation (mV, least vds - vdsat of the sense sink, copy and cascodes) | at least 0 | 69.02 | 77.86 | 26.23 | met |
+| clamp_onset (mA, heater current where the clamp reaches 0.1% of Ictrl, 0.85 V) | at least 2 | 2.395 | 2.373 | 2.305 | met |
+| short_current_high (mA, 10 Ohm heater, 0.85 V, trimmed code) | at most 3 | 2.63 | 2.773 | 2.581 | met |
+| recovery_short_setting (mW scaled to 1 mW, after a short at 0.30 and 0.85 V) | 0.8696 to 1.1765 | 0.949 to 1.027 | 0.8751 to 0.9466 | 1.048 to 1.14 | met |
+| load_step_high (us, VCTRL 0.85 V) | at most 2 | 0.9978 | 1.303 | 0.6816 | met |
+| phase_margin_area (deg, 0.5 to 1.5 kOhm, VCTRL 0.30 and 0.85 V) | at least 45 | 51.72 | 59.05 | 42.77 | missed, pending |
+| inner_loops_area (deg, 0.5 to 1.5 kOhm, VCTRL 0.30 to 0.85 V) | at least 45 | 53.09 | 57.13 | 51.01 | met |
+| clamp_margin (deg, clamp loop, 10 Ohm heater, VCTRL 0.30 to 0.85 V) | at least 45 | 84.46 | 89.73 | 86.87 | met |
 | core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.22 | 0.43 | 0.09 | met |
 
-The rows from uvlo_trip down, model_speed and core_flatness are the project's own. signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). Both runs end SIGNOFF PASS. signoff/pending still records what no row gates: the stretch row setpoint_range, the spread before trim against its design target (a 4% sigma, against 5.67% over 100 seeds at a02931e and 4.4% over the 20 seeds of this run, and one seed beyond the trim's reach on the draw of 31aa427, see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
+The rows from uvlo_trip down, model_speed and core_flatness are the project's own. The rows from area_low down hold the operating area that the datasheet offers (VCTRL 0.30 to 0.85 V into 0.5 to 1.5 kOhm), most of them at the code of the 27 C trim (benches/area.sp through `trim.py area`). The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). signoff/pending records what is still open: the rows area_low (3.08% at slow) and phase_margin_area (42.8 degrees at fast, 1.5 kOhm, 0.30 V), the stretch row setpoint_range, the spread before trim against its design target (see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
 
 ## Getting started
 

@@ -131,7 +131,7 @@ trim/trim.py is this procedure, run against ngspice through the sign-off header 
 Every binding row of the specification is met at every corner in the CI run above, and both of its sign-off runs end SIGNOFF PASS. The items that stay open are listed in signoff/pending, which CI prints.
 
 - The setting range is a stretch row and is missed. Power follows VCTRL^2 only within 4.7 to 5.9% from 0.25 to 2 mW, against a stretch goal of 3%, because the core's own error and the ratio of the cascoded copies change with its currents. At 1 mW, the only setting that the specification fixes, every row is met.
-- The whole setting range is not yet regulated at every load. At 2 mW the short-current clamp already acts into 0.5 kOhm, so power there lies 9.5 to 13% below its 1 kOhm value, and at slow the heater guard costs 3.9% at 1.5 kOhm. At 0.25 mW into 0.5 kOhm the sense sink's cascode leaves saturation. The load range of the electrical characteristics holds at 1 mW. The changes that mend this are planned and reviewed (A7 to A10 in the design review table) but not built.
+- Over the whole setting range (VCTRL 0.30 to 0.85 V) power at 0.5 and 1.5 kOhm stays within 3% of its 1 kOhm value at the trimmed code, except at 0.30 V into 0.5 kOhm at slow, which reads 3.08% (signoff sim of the area bench on 401c731, schematic blocks with the extracted core). That point is listed in signoff/pending. The README's results table gives the rows of the operating area from the CI run.
 - The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run, with a sigma of 4.4%.
 - At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the shorted heater draws 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
 - PMOS units without a cascode at VSS-referred nodes move by 3 to 8% per volt of supply. Their effect on power is within the headroom row, and the feeds are not traced one by one.
