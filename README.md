@@ -66,7 +66,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.ci/run` on a clean clone) of commit f298155, which ended SIGNOFF FAIL on two of the project's own rows of the operating area (area_low and phase_margin_area) before they were listed in signoff/pending, so its `make check` did not go on to signoff/aw_tlcore.toml. The row core_flatness and the drawn core's checks below come from the CI run of d39c7e7, since the core has not changed. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.ci/run` on a clean clone) of commit f298155, which ended SIGNOFF FAIL on the project's own row phase_margin_area, not yet listed in signoff/pending then, so its `make check` did not go on to signoff/aw_tlcore.toml. The row core_flatness and the drawn core's checks below come from the CI run of d39c7e7, since the core has not changed. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
