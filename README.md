@@ -54,7 +54,7 @@ The top level cells/answatt.spice only wires these leaves.
 
 ## Drawn core
 
-layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and each matched group is a common-centroid array with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The three offset copies of the geometric mean (IU/8 each) sit in the IU mirror's array. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
+layout/aw_tlcore.tcl draws aw_tlcore with Magic from the kit's device generators and writes build/gds/aw_tlcore.gds (`make layout`). Its table lists every schematic device as equal units, and the matched groups of the substrate devices are common-centroid arrays with dummies at the row ends: the NMOS input diodes and their copies, the IU path, the geometric-mean loop, the squarer and its output copies, and the PMOS turnaround and copy units. The three offset copies of the geometric mean (IU/8 each) sit in the IU mirror's array. The upper loop devices (xm2, xm3, xmc and xma) each sit in p-well islands over one deep n-well, with their rings tied to their sources. The island rows read xm2 xm3 xmc xma and its mirror, so xm2 and xma sit only on the outer columns and xm3 and xmc only inside, and the island rows have no end dummies (listed in signoff/pending). signoff/aw_tlcore.toml runs DRC in KLayout and Magic, LVS, extraction of capacitance, the planted layout fault island_tie_off, and the core-alone row core_flatness. Every whole-circuit bench of signoff/answatt.toml simulates the extracted core.
 
 ![The drawn core](doc/aw_tlcore_layout.png)
 
@@ -66,7 +66,7 @@ model/answatt.va is a Verilog-A model of the whole IP for OpenVAF, a current sou
 
 ## Results
 
-The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.ci/run` on a clean clone) of commit f298155, which ended SIGNOFF FAIL on the project's own row phase_margin_area, not yet listed in signoff/pending then, so its `make check` did not go on to signoff/aw_tlcore.toml. The row core_flatness and the drawn core's checks below come from the CI run of d39c7e7, since the core has not changed. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
+The figures below come from `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml` (the runs that `make check` makes) in the CI run (`.ci/run` on a clean clone) of commit bec49a2. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads. The lock-out rows simulate the schematic of aw_uvlo alone, and the row core_flatness the extracted core alone. The row model compares the Verilog-A model, with its parameters from block simulations at the corner, with the whole circuit. Each cell gives the worst value at that corner, or the range where the row has a window.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.
 | dip_peak (peak over regulated power, dip to 2.2 V) | at most 1.1 | 1.014 | 1.016 | 1.011 | met |
 | dip_recovery (mW, after the dip) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
 | startup_peak (peak over regulated power, 10 us ramp) | at most 1.1 | 1 | 1 | 1 | met |
-| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 264.1 | 243.2 | 155.7 | met |
+| model_speed (transistors' sweep time over the model's, stretch) | at least 100 | 149.5 | 270.7 | 358.8 | met |
 | recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
 | recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
 | recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
@@ -112,9 +112,9 @@ The figures below come from `signoff run signoff/answatt.toml` in the CI run (`.
 | phase_margin_area (deg, 0.5 to 1.5 kOhm, VCTRL 0.30 and 0.85 V) | at least 45 | 51.72 | 59.05 | 42.77 | missed, pending |
 | inner_loops_area (deg, 0.5 to 1.5 kOhm, VCTRL 0.30 to 0.85 V) | at least 45 | 53.09 | 57.13 | 51.01 | met |
 | clamp_margin (deg, clamp loop, 10 Ohm heater, VCTRL 0.30 to 0.85 V) | at least 45 | 84.46 | 89.73 | 86.87 | met |
-| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.22 | 0.43 | 0.09 | met |
+| core_flatness (%, core alone, aw_tlcore.toml) | at most 0.8 | 0.2225 | 0.429 | 0.08926 | met |
 
-The rows from uvlo_trip down, model_speed and core_flatness are the project's own. The rows from area_low down hold the operating area that the datasheet offers (VCTRL 0.30 to 0.85 V into 0.5 to 1.5 kOhm), most of them at the code of the 27 C trim (benches/area.sp through `trim.py area`). The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). signoff/pending records what is still open: the rows area_low (3.08% at slow) and phase_margin_area (42.8 degrees at fast, 1.5 kOhm, 0.30 V), the stretch row setpoint_range, the spread before trim against its design target (see the note on the spread before trim), the crossings that fall outside the trim's reach, and one finding of block runs.
+The rows from uvlo_trip down, model_speed and core_flatness are the project's own. The rows from area_low down hold the operating area that the datasheet offers (VCTRL 0.30 to 0.85 V into 0.5 to 1.5 kOhm), most of them at the code of the 27 C trim (benches/area.sp through `trim.py area`). signoff/aw_tlcore.toml also passes DRC in KLayout and Magic, LVS, extraction and its planted layout fault, and the core measures 146,500 um^2. The whole-circuit run catches both of its planted circuit faults (ccii_z_copy_half and uvlo_single_pnp). signoff/aw_tlcore.toml ends SIGNOFF PASS, and signoff/answatt.toml ends SIGNOFF OPEN, because two rows of the operating area are missed and listed in signoff/pending: area_low (3.08% at slow) and phase_margin_area (42.8 degrees at fast, 1.5 kOhm, 0.30 V). signoff/pending also records the stretch row setpoint_range, the spread before trim against its design target (see the note on the spread before trim), the crossings that fall outside the trim's reach, the drawn core's open layout findings, and one finding of block runs.
 
 ## Getting started
 
