@@ -33,7 +33,7 @@ with N = 100, Rc = 55.2 kOhm and Rref set by a 6-bit trim from 72.5 to 99.6 kOhm
 The benches feed VCTRL and the trim pins through 10 kOhm and the supply through 1 Ohm.
 
 ## Electrical characteristics
-The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, which runs `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml`), unless a row names another run. Min and max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 70 C, resistors and capacitors low) and over each row's sweep, and typ is tt. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) with the schematics of the other blocks, junction areas and estimated wire loads. Conditions are 1 kOhm, VCTRL = 0.600 V and code 32 where the row says nothing else.
+The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, which runs `signoff run signoff/answatt.toml` and `signoff run signoff/aw_tlcore.toml`), unless a row names another run. Min and max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 70 C, resistors and capacitors low) and over each row's sweep, and typ is tt. Every whole-circuit figure simulates the extracted layout of aw_tlcore (capacitance only) with the schematics of the other blocks, junction areas and estimated wire loads. Conditions are 1 kOhm, VCTRL = 0.600 V and code 32 where the row says nothing else. The clamp, the guard, the sense conveyor's cascode gate and the resistor units changed after that run, so rows that name no other run describe the former circuit. The README's results table gives every row on the present circuit from the CI run of bec49a2, and the plots below are also of the former circuit.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Row | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -128,10 +128,10 @@ trim/trim.py is this procedure, run against ngspice through the sign-off header 
 - A shorted heater draws 2.2 to 2.7 mA at 0.60 V and code 32, set by aw_clamp, whose threshold follows IU and the trim code, and power comes back when the short is removed. At 0.85 V it draws at most 2.71 mA at the trimmed code, and peaks of up to 3.54 mA at code 32 (see the note on the short-current clamp and headroom guard).
 
 ## Limits and open items
-Every binding row of the specification is met at every corner in the CI run above, and both of its sign-off runs end SIGNOFF PASS. The items that stay open are listed in signoff/pending, which CI prints.
+Every binding row of the specification is met at every corner in the CI run of d39c7e7 and again on the present circuit in the CI run of bec49a2, where signoff/answatt.toml ends SIGNOFF OPEN on two rows of the project's own (below). The items that stay open are listed in signoff/pending, which CI prints.
 
 - The setting range is a stretch row and is missed. Power follows VCTRL^2 only within 4.7 to 5.9% from 0.25 to 2 mW, against a stretch goal of 3%, because the core's own error and the ratio of the cascoded copies change with its currents. At 1 mW, the only setting that the specification fixes, every row is met.
-- Over the whole setting range (VCTRL 0.30 to 0.85 V) power at 0.5 and 1.5 kOhm stays within 3% of its 1 kOhm value at the trimmed code, except at 0.30 V into 0.5 kOhm at slow, which reads 3.08% (signoff sim of the area bench on 401c731, schematic blocks with the extracted core). That point is listed in signoff/pending. The README's results table gives the rows of the operating area from the CI run.
+- Over the whole setting range (VCTRL 0.30 to 0.85 V) power at 0.5 and 1.5 kOhm stays within 3% of its 1 kOhm value at the trimmed code, except at 0.30 V into 0.5 kOhm at slow, which reads 3.08%, and the power loop keeps 45 degrees of margin except at 0.30 V into 1.5 kOhm at fast, which reads 42.8 degrees (CI run of bec49a2, schematic blocks with the extracted core). Both are listed in signoff/pending. The README's results table gives the rows of the operating area from the CI run.
 - The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run, with a sigma of 4.4%.
 - At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the shorted heater draws 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
 - PMOS units without a cascode at VSS-referred nodes move by 3 to 8% per volt of supply. Their effect on power is within the headroom row, and the feeds are not traced one by one.
