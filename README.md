@@ -97,7 +97,7 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | recovery_start (mW, from GATE at 0 V and HTR at VDD) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
 | recovery_open (mW, after an open heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
 | recovery_short (mW, after a shorted heater) | 0.8696 to 1.1765 | 1 | 0.9193 | 1.109 | met |
-| short_current (mA, 10 Ohm heater) | at most 3 | 2.347 | 2.172 | 2.622 | met |
+| short_current (mA, peak from 0.5 us after a 10 Ohm short) | at most 3 | 2.347 | 2.172 | 2.622 | met |
 | open_heater (V, HTR peak to peak, heater open) | at most 0.1 | 2e-06 | 0 | 1e-06 | met |
 | guard_margin (deg, guard loop, heater open, VCTRL 0.30 to 0.85 V) | at least 45 | 88.27 | 92.63 | 68.66 | met |
 | area_low (%, 0.5 and 1.5 against 1 kOhm, VCTRL 0.30 V, trimmed code) | at most 3 | 1.22 | 3.081 | 1.409 | missed, pending |
@@ -106,7 +106,7 @@ The figures below come from `signoff run signoff/answatt.toml` and `signoff run 
 | guard_leak (% of Ictrl, guard into SUM, operating area) | at most 0.1 | 0.002107 | 0.003034 | 0.0003955 | met |
 | sense_saturation (mV, least vds - vdsat of the sense sink, copy and cascodes) | at least 0 | 69.02 | 77.86 | 26.23 | met |
 | clamp_onset (mA, heater current where the clamp reaches 0.1% of Ictrl, 0.85 V) | at least 2 | 2.395 | 2.373 | 2.305 | met |
-| short_current_high (mA, 10 Ohm heater, 0.85 V, trimmed code) | at most 3 | 2.63 | 2.773 | 2.581 | met |
+| short_current_high (mA, peak from 0.5 us after a 10 Ohm short, 0.85 V, trimmed code) | at most 3 | 2.63 | 2.773 | 2.581 | met |
 | recovery_short_setting (mW scaled to 1 mW, after a short at 0.30 and 0.85 V) | 0.8696 to 1.1765 | 0.949 to 1.027 | 0.8751 to 0.9466 | 1.048 to 1.14 | met |
 | load_step_high (us, VCTRL 0.85 V) | at most 2 | 0.9978 | 1.303 | 0.6816 | met |
 | phase_margin_area (deg, 0.5 to 1.5 kOhm, VCTRL 0.30 and 0.85 V) | at least 45 | 51.72 | 59.05 | 42.77 | missed, pending |

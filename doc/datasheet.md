@@ -61,8 +61,8 @@ The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, 
 | Peak over regulated power, slow start | 1 ms ramp from 0 V | 1.0004 | 1.0007 | 1.0007 |  | at most 1.1 (own) | ramp_peak | extracted core |
 | Peak over regulated power, dip | supply to 2.2 V and back | 1.010 | 1.014 | 1.017 |  | at most 1.1 (own) | dip_peak | extracted core |
 | **Faults** |  |  |  |  |  |  |  |  |
-| Shorted heater current | 10 Ohm | 2.18 | 2.38 | 2.69 | mA | at most 3 (own) | short_current | extracted core, signoff sim on 62d3293 |
-| Shorted heater current | 10 Ohm, VCTRL 0.85 V, trimmed code | 2.51 | 2.55 | 2.71 | mA |  |  | extracted core, signoff sim on 62d3293 |
+| Shorted heater current | 10 Ohm, peak from 0.5 us after the short | 2.18 | 2.38 | 2.69 | mA | at most 3 (own) | short_current | extracted core, signoff sim on 62d3293 |
+| Shorted heater current | 10 Ohm, peak from 0.5 us after the short, VCTRL 0.85 V, trimmed code | 2.51 | 2.55 | 2.71 | mA |  |  | extracted core, signoff sim on 62d3293 |
 | Clamp onset | VCTRL 0.85 V, trimmed code | 2.27 | 2.36 | 2.36 | mA |  |  | extracted core, signoff sim on 62d3293 |
 | Clamp loop phase margin | 10 Ohm, VCTRL 0.30 to 0.85 V | 72.3 | 72.3 | 103.2 | deg |  |  | extracted core, signoff sim on 62d3293 |
 | HTR with the heater open | 1 MOhm, VCTRL 0.30 to 0.85 V | 2.69 | 3.29 | 3.59 | V |  |  | extracted core, signoff sim on 62d3293 with the first clamp sizing |
@@ -125,7 +125,7 @@ trim/trim.py is this procedure, run against ngspice through the sign-off header 
 - The circuit starts itself. aw_bias has a start-up, and aw_vtoi holds two thirds of Ictrl off until the driver conducts, so that heater power comes up without overshoot from a 10 us supply ramp.
 - Below the supply range aw_uvlo holds the driver off. It trips at 2.42 V and releases at 2.52 V, so that heater power rises at most 1.7% above its regulated value through a 1 ms supply ramp from 0 V and through a dip to 2.2 V.
 - With the heater open, a linear guard whose gate is GATE holds HTR 6 to 8 mV below VDD and draws 8 (Ictrl - IOUT), at most 3 IU. Power comes back when the heater is reconnected.
-- A shorted heater draws 2.2 to 2.7 mA at 0.60 V and code 32, set by aw_clamp, whose threshold follows IU and the trim code, and power comes back when the short is removed. At 0.85 V it draws at most 2.71 mA at the trimmed code, and peaks of up to 3.54 mA at code 32 (see the note on the short-current clamp and headroom guard).
+- The current into a shorted heater peaks at 2.2 to 2.7 mA within the first microsecond at 0.60 V and code 32, and then settles lower. From 2 us after the short it holds at 1.76 to 2.09 mA over the corners. aw_clamp sets the current with a threshold that follows IU and the trim code, and power comes back when the short is removed. At 0.85 V the peak is at most 2.71 mA at the trimmed code and up to 3.54 mA at code 32. The note on the short-current clamp and headroom guard gives the runs.
 
 ## Limits and open items
 Every binding row of the specification is met at every corner in the CI run of d39c7e7 and again on the present circuit in the CI run of bec49a2, where signoff/answatt.toml ends SIGNOFF OPEN on two rows of the project's own (below). The items that stay open are listed in signoff/pending, which CI prints.
@@ -133,7 +133,7 @@ Every binding row of the specification is met at every corner in the CI run of d
 - The setting range is a stretch row and is missed. Power follows VCTRL^2 only within 4.7 to 5.9% from 0.25 to 2 mW, against a stretch goal of 3%, because the core's own error and the ratio of the cascoded copies change with its currents. At 1 mW, the only setting that the specification fixes, every row is met.
 - Over the whole setting range (VCTRL 0.30 to 0.85 V) power at 0.5 and 1.5 kOhm stays within 3% of its 1 kOhm value at the trimmed code, except at 0.30 V into 0.5 kOhm at slow, which reads 3.08%, and the power loop keeps 45 degrees of margin except at 0.30 V into 1.5 kOhm at fast, which reads 42.8 degrees (CI run of bec49a2, schematic blocks with the extracted core). Both are listed in signoff/pending. The README's results table gives the rows of the operating area from the CI run.
 - The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run, with a sigma of 4.4%.
-- At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the shorted heater draws 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
+- At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the current into a shorted heater peaks at 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
 - PMOS units without a cascode at VSS-referred nodes move by 3 to 8% per volt of supply. Their effect on power is within the headroom row, and the feeds are not traced one by one.
 - Quiescent current, which the specification states at tt, reads 400.2 uA at fast (3.6 V, 70 C) in the CI run.
 

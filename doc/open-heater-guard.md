@@ -32,7 +32,7 @@ CI run of d39c7e7 (recovery, guard and flatness benches), with the extracted cor
 The CI figures of every row are in the README's results table.
 
 ## At the ss_res_low crossing
-The review asked whether the load step reaches the guard where passives run low against slow transistors (2.7 V, 0 C, res and cap low, code 32). We ran the step and recovery benches there once, outside CI, with the extracted core and diodes at a quarter of the guard's density. The step settled in 0.73 us, and HTR held with 0.016 V peak to peak in the open interval. The recovery rows read 1.26 mW there, the untrimmed power of that crossing at code 32 (see the note on crossing runs), and the shorted heater drew 3.24 mA against the project's 3 mA, because the clamp's threshold is a Vgs over a poly resistor that runs low there. That case is listed in signoff/pending.
+The review asked whether the load step reaches the guard where passives run low against slow transistors (2.7 V, 0 C, res and cap low, code 32). We ran the step and recovery benches there once, outside CI, with the extracted core and diodes at a quarter of the guard's density. The step settled in 0.73 us, and HTR held with 0.016 V peak to peak in the open interval. The recovery rows read 1.26 mW there, the untrimmed power of that crossing at code 32 (see the note on crossing runs), and the current into the shorted heater peaked at 3.24 mA against the project's 3 mA, because the clamp's threshold is a Vgs over a poly resistor that runs low there. That case is listed in signoff/pending.
 
 ## Later change
 The guard's gate has since moved from gref to GATE, and the gref diodes are gone (see the note on the short-current clamp and headroom guard). The figures above belong to the guard at gref.

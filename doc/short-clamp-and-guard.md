@@ -33,7 +33,7 @@ We did not add the common-gate stage of R9-4. The clamp unit's drain sits at LIM
 | guard_pct (% of Ictrl) | area | 0.0021 | 0.0030 | 0.0014 |
 | onset_ma (mA, 0.85 V) | area | 2.36 | 2.35 | 2.27 |
 | short_ma (mA, 0.85 V, 10 Ohm) | area | 2.55 | 2.71 | 2.51 |
-| short_current (mA, 0.60 V) | recovery | 2.38 | 2.18 | 2.69 |
+| short_current (mA, 0.60 V, peak) | recovery | 2.38 | 2.18 | 2.69 |
 | i_short_ma at VCTRL 0.30 V (mA) | recovery | 1.28 | 1.19 | 1.43 |
 | i_short_ma at VCTRL 0.85 V (mA) | recovery | 3.14 | 2.89 | 3.54 |
 | p_short_mw at VCTRL 0.30 V (mW) | recovery | 0.243 | 0.225 | 0.266 |
@@ -54,5 +54,16 @@ The guard and the power loop were measured with the same topology at the first s
 
 A transient of the recovery bench's start from GATE at 0 V (tt, 10 us, outside the sign-off tool) gave a peak of 25.6 uA through xmsum, and SUM fell no lower than 0.61 V against 0.90 V when regulated.
 
+## Peak and settled short current
+The recovery bench takes the largest heater current from 0.5 us after the 10 Ohm short (120.5 to 140 us). That is the clamp loop's first overshoot, and the current then holds about a fifth lower for the rest of the short. We reran the bench's decks that `signoff sim` wrote at tt, slow and fast on 8ee6393 in ngspice, with the sign-off tool's compatibility mode (hsa) and measurements added for the time of the peak and the current from 122 to 140 us.
+
+| Corner | Peak (mA) | Peak after the short (us) | Current from 2 us on (mA) |
+|---|---|---|---|
+| tt | 2.347 | 0.84 | 1.851 |
+| slow | 2.172 | 0.90 | 1.759 |
+| fast | 2.622 | 0.77 | 2.095 |
+
+The peaks repeat the row short_current of the CI run of bec49a2 to the digit. The row, README and the datasheet name the figure as a peak.
+
 ## At the ss_res_low crossing
-We ran the recovery bench once at ss with resistors and capacitors low (2.7 V, 0 C, code 32), outside CI, with `signoff sim crossings/answatt.toml recovery --corner ss_res_low` on 62d3293. The shorted heater drew 3.01 mA against the project's 3 mA, where the former GATE clamp drew 3.24 mA. The reference follows the trim code, and code 32 leaves it high there, since that crossing's untrimmed power reads 1.26 mW. The trimmed code of that crossing was not run. The case stays in signoff/pending.
+We ran the recovery bench once at ss with resistors and capacitors low (2.7 V, 0 C, code 32), outside CI, with `signoff sim crossings/answatt.toml recovery --corner ss_res_low` on 62d3293. The current into the shorted heater peaked at 3.01 mA against the project's 3 mA, where it peaked at 3.24 mA with the former GATE clamp. The reference follows the trim code, and code 32 leaves it high there, since that crossing's untrimmed power reads 1.26 mW. The trimmed code of that crossing was not run. The case stays in signoff/pending.
