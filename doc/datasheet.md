@@ -40,10 +40,10 @@ The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, 
 | **Power** |  |  |  |  |  |  |  |  |
 | Heater power before trim | code 32 | 0.944 | 1.023 | 1.131 | mW | 0.8696 to 1.1765 | function | extracted core |
 | Error after trim | 20 mismatch seeds at tt, trimmed at 27 C | 0.04 |  | 0.25 | % | at most 1 | trimmed | extracted core |
-| Error before trim | 20 mismatch seeds at tt, code 32 | -7.09 | +0.47 (mean) | +9.42 | % | -13 to +17.6 | untrimmed | extracted core |
+| Error before trim | 20 mismatch seeds at tt, code 32 | -9.151 | +0.02 (mean) | +14.57 | % | -13 to +17.6 | untrimmed | extracted core, CI run of bec49a2, mean from signoff sim on 8ee6393 |
 | Power after start-up | 10 us supply ramp to 2.7 and to 3.6 V | 0.941 | 1.023 | 1.132 | mW | 0.8696 to 1.1765 | startup | extracted core |
-| Power against load | 0.5 to 1.5 kOhm, at the trimmed code |  | 0.14 | 0.69 | % | at most 3 | flatness | extracted core |
-| Power against load, wide | 0.4 to 2.2 kOhm, at the trimmed code |  | 0.33 | 0.97 | % | at most 2 (stretch) | flatness_wide | extracted core |
+| Power against load | 0.5 to 1.5 kOhm, at the trimmed code |  | 0.2022 | 0.7837 | % | at most 3 | flatness | extracted core, CI run of bec49a2 |
+| Power against load, wide | 0.4 to 2.2 kOhm, at the trimmed code |  | 0.3042 | 1.196 | % | at most 2 (stretch) | flatness_wide | extracted core, CI run of bec49a2 |
 | Drift | 0 and 70 C, trimmed at 27 C | 3.27 | 5.04 | 5.28 | % | at most 6 | drift | extracted core |
 | Lowest supply for 1% | power within 1% of its value at 3.6 V, 0.5 to 1.5 kOhm | 2.42 | 2.49 | 2.53 | V | at most 2.7 | headroom | extracted core |
 | Setting error | 0.25 to 2 mW by VCTRL^2 | 4.73 | 5.09 | 5.85 | % | at most 3 (stretch, missed) | setpoint_range | extracted core |
@@ -132,7 +132,7 @@ Every binding row of the specification is met at every corner in the CI run of d
 
 - The setting range is a stretch row and is missed. Power follows VCTRL^2 only within 4.7 to 5.9% from 0.25 to 2 mW, against a stretch goal of 3%, because the core's own error and the ratio of the cascoded copies change with its currents. At 1 mW, the only setting that the specification fixes, every row is met.
 - Over the whole setting range (VCTRL 0.30 to 0.85 V) power at 0.5 and 1.5 kOhm stays within 3% of its 1 kOhm value at the trimmed code, except at 0.30 V into 0.5 kOhm at slow, which reads 3.08%, and the power loop keeps 45 degrees of margin except at 0.30 V into 1.5 kOhm at fast, which reads 42.8 degrees (CI run of bec49a2, schematic blocks with the extracted core). Both are listed in signoff/pending. The README's results table gives the rows of the operating area from the CI run.
-- The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run, with a sigma of 4.4%.
+- The spread before trim misses its design target of a 4% sigma. Over 100 seeds (make mismatch at a02931e) it was 5.67%, and about one part in a hundred then lies beyond the trim's reach of -13 to +17.6%. Such a part misses the untrimmed row, although the trim still brings it within 1%. The 20 seeds of the trim bench lie within the reach in the CI run of bec49a2, from -9.151 to +14.57%. A signoff sim of the trim bench at tt on 8ee6393, whose cells are those of bec49a2, gives the same least and greatest values, a mean of +0.02% and a sigma of 5.6% (benches/spread.py).
 - At crossings that the three corners do not reach, passives against transistors put untrimmed power outside the function row's window (1.259 mW at ss with resistors low, 0.839 mW at ff with resistors high at 70 C, make crossings at 2311c00), and the current into a shorted heater peaks at 3.01 mA at ss with resistors low and code 32, against our own 3 mA (one run outside CI, in the note on the short-current clamp and headroom guard).
 - PMOS units without a cascode at VSS-referred nodes move by 3 to 8% per volt of supply. Their effect on power is within the headroom row, and the feeds are not traced one by one.
 - Quiescent current, which the specification states at tt, reads 400.2 uA at fast (3.6 V, 70 C) in the CI run.
