@@ -61,8 +61,8 @@ The figures come from the CI run of commit d39c7e7 (`.ci/run` on a clean clone, 
 | Peak over regulated power, slow start | 1 ms ramp from 0 V | 1.0004 | 1.0007 | 1.0007 |  | at most 1.1 (own) | ramp_peak | extracted core |
 | Peak over regulated power, dip | supply to 2.2 V and back | 1.010 | 1.014 | 1.017 |  | at most 1.1 (own) | dip_peak | extracted core |
 | **Faults** |  |  |  |  |  |  |  |  |
-| Shorted heater current | 10 Ohm, peak from 0.5 us after the short | 2.18 | 2.38 | 2.69 | mA | at most 3 (own) | short_current | extracted core, signoff sim on 62d3293 |
-| Shorted heater current | 10 Ohm, peak from 0.5 us after the short, VCTRL 0.85 V, trimmed code | 2.51 | 2.55 | 2.71 | mA |  |  | extracted core, signoff sim on 62d3293 |
+| Shorted heater current | 10 Ohm, peak from 0.5 us after the short | 2.172 | 2.347 | 2.622 | mA | at most 3 (own) | short_current | extracted core, CI run of bec49a2 |
+| Shorted heater current | 10 Ohm, peak from 0.5 us after the short, VCTRL 0.85 V, trimmed code | 2.581 | 2.63 | 2.773 | mA | at most 3 (own) | short_current_high | extracted core, CI run of bec49a2 |
 | Clamp onset | VCTRL 0.85 V, trimmed code | 2.27 | 2.36 | 2.36 | mA |  |  | extracted core, signoff sim on 62d3293 |
 | Clamp loop phase margin | 10 Ohm, VCTRL 0.30 to 0.85 V | 72.3 | 72.3 | 103.2 | deg |  |  | extracted core, signoff sim on 62d3293 |
 | HTR with the heater open | 1 MOhm, VCTRL 0.30 to 0.85 V | 2.69 | 3.29 | 3.59 | V |  |  | extracted core, signoff sim on 62d3293 with the first clamp sizing |
@@ -125,7 +125,7 @@ trim/trim.py is this procedure, run against ngspice through the sign-off header 
 - The circuit starts itself. aw_bias has a start-up, and aw_vtoi holds two thirds of Ictrl off until the driver conducts, so that heater power comes up without overshoot from a 10 us supply ramp.
 - Below the supply range aw_uvlo holds the driver off. It trips at 2.42 V and releases at 2.52 V, so that heater power rises at most 1.7% above its regulated value through a 1 ms supply ramp from 0 V and through a dip to 2.2 V.
 - With the heater open, a linear guard whose gate is GATE holds HTR 6 to 8 mV below VDD and draws 8 (Ictrl - IOUT), at most 3 IU. Power comes back when the heater is reconnected.
-- The current into a shorted heater peaks at 2.2 to 2.7 mA within the first microsecond at 0.60 V and code 32, and then settles lower. From 2 us after the short it holds at 1.76 to 2.09 mA over the corners. aw_clamp sets the current with a threshold that follows IU and the trim code, and power comes back when the short is removed. At 0.85 V the peak is at most 2.71 mA at the trimmed code and up to 3.54 mA at code 32. The note on the short-current clamp and headroom guard gives the runs.
+- The current into a shorted heater peaks at 2.2 to 2.6 mA within the first microsecond at 0.60 V and code 32, and then settles lower. From 2 us after the short it holds at 1.76 to 2.09 mA over the corners. aw_clamp sets the current with a threshold that follows IU and the trim code, and power comes back when the short is removed. At 0.85 V the peak is at most 2.77 mA at the trimmed code. At code 32 it reaches 3.64 mA at fast (signoff/pending, row short_untrimmed_high). The note on the short-current clamp and headroom guard gives the settled currents.
 
 ## Limits and open items
 Every binding row of the specification is met at every corner in the CI run of d39c7e7 and again on the present circuit in the CI run of bec49a2, where signoff/answatt.toml ends SIGNOFF OPEN on two rows of the project's own (below). The items that stay open are listed in signoff/pending, which CI prints.

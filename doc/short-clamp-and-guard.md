@@ -63,7 +63,7 @@ The recovery bench takes the largest heater current from 0.5 us after the 10 Ohm
 | slow | 2.172 | 0.90 | 1.759 |
 | fast | 2.622 | 0.77 | 2.095 |
 
-The peaks repeat the row short_current of the CI run of bec49a2 to the digit. The row, README and the datasheet name the figure as a peak.
+The peaks repeat the row short_current of the CI run of bec49a2 to the digit.
 
 ## At the ss_res_low crossing
 We ran the recovery bench once at ss with resistors and capacitors low (2.7 V, 0 C, code 32), outside CI, with `signoff sim crossings/answatt.toml recovery --corner ss_res_low` on 62d3293. The current into the shorted heater peaked at 3.01 mA against the project's 3 mA, where it peaked at 3.24 mA with the former GATE clamp. The reference follows the trim code, and code 32 leaves it high there, since that crossing's untrimmed power reads 1.26 mW. The trimmed code of that crossing was not run. The case stays in signoff/pending.
